@@ -20,5 +20,25 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $(@F) $< >/dev/null
 	@test -s $@
 
+rtl: build/rtl/controller_cosim.vvp
+
+# Icarus image that ngspice loads through d_cosim
+build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s controller_cosim -o $@ $^
+
 clean:
 	rm -rf build
+
+# the project's test command: measurement scripts, then every sign-off configuration
+test: netlist rtl
+	tclsh tests/all.tcl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# the channel at typical, with its figures
+channel: netlist rtl
+	signoff sim signoff/homrex.toml channel --corner tt

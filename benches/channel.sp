@@ -1,0 +1,112 @@
+* Homrex channel bench: start-up, calibration, one charge a range, 77 pC, empty windows
+
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/controller_cosim.spice
+.include $ROOT/spice/homrex_channel.spice
+
+* window n starts at the clock rise tw(n) = tfirst + n * 25 ns, the first
+* rising edge after calibration is done; pulses start 5 ns into the window
+.param tperiod = 25n
+.param tfirst = 1100n
+.param tcal = 350n
+.param q2 = 0.5p
+.param q3 = 2.5p
+.param q4 = 12p
+.param q5 = 45p
+.param q6 = 77p
+
+* supplies ramp together over 100 ns
+vsupply supply 0 pwl(0 0 100n {vdd})
+rsupply supply vdd 0.5
+vreset_src reset_src 0 pwl(0 0 100n 1.35)
+rreset reset_src vreset 10
+vthr_src thr_src 0 pwl(0 0 100n 0.75)
+rthr thr_src vthr 10
+iiref 0 iref 10u
+riref iref 0 10meg
+
+* clock and reset through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 12n {tperiod})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 156n 0 156.5n {vdd})
+rrst rst_src rst_n 50
+
+* photomultiplier: 10 pF anode, current drawn out of the node
+canode anode 0 10p
+ianode anode 0 pwl(0 0
++ {tcal+5.5n} 0 {tcal+7.5n} {q6/10n} {tcal+15.5n} {q6/10n} {tcal+17.5n} 0
++ {tfirst+2*tperiod+5.5n} 0 {tfirst+2*tperiod+7.5n} {q2/10n} {tfirst+2*tperiod+15.5n} {q2/10n} {tfirst+2*tperiod+17.5n} 0
++ {tfirst+3*tperiod+5.5n} 0 {tfirst+3*tperiod+7.5n} {q3/10n} {tfirst+3*tperiod+15.5n} {q3/10n} {tfirst+3*tperiod+17.5n} 0
++ {tfirst+4*tperiod+5.5n} 0 {tfirst+4*tperiod+7.5n} {q4/10n} {tfirst+4*tperiod+15.5n} {q4/10n} {tfirst+4*tperiod+17.5n} 0
++ {tfirst+5*tperiod+5.5n} 0 {tfirst+5*tperiod+7.5n} {q5/10n} {tfirst+5*tperiod+15.5n} {q5/10n} {tfirst+5*tperiod+17.5n} 0
++ {tfirst+6*tperiod+5.5n} 0 {tfirst+6*tperiod+7.5n} {q6/10n} {tfirst+6*tperiod+15.5n} {q6/10n} {tfirst+6*tperiod+17.5n} 0)
+
+xchip anode clk rst_n iref vreset vthr mant range0 range1 bank cal_done vdd 0 homrex_channel
+
+* loads: the ADC's 1 pF sample cap, an inverter on each logic port
+xcload mant 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=25 MF=1
+.subckt inverter_load in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+.ends
+xl0 range0 vdd 0 inverter_load
+xl1 range1 vdd 0 inverter_load
+xl2 bank vdd 0 inverter_load
+xl3 cal_done vdd 0 inverter_load
+
+.control
+save v(mant) v(range0) v(range1) v(bank) v(cal_done) v(rst_n) v(vreset) v(vdd) i(vsupply)
++ v(xchip.hold_a0) v(xchip.hold_b0)
+let period = 25n
+* same as .param tfirst
+let tfirst = 1100n
+let windows = 10
+tran 20p 1375n
+
+* calibration: clock periods from reset release to cal_done
+meas tran trelease when v(rst_n)=0.9 rise=1
+meas tran tdone when v(cal_done)=0.9 rise=1
+let cal_cycles = ceil((tdone - trelease) / period)
+echo "cal_cycles = $&cal_cycles"
+let late = tdone gt tfirst
+if late
+  echo "calibration ended after the first test window"
+end
+
+* idle power over the first two empty windows
+meas tran isupply avg i(vsupply) from=$&tfirst to=$&tfirst+2*period
+meas tran vsupply_avg avg v(vdd) from=$&tfirst to=$&tfirst+2*period
+let power_mw = -1e3 * isupply * vsupply_avg
+echo "power_mw = $&power_mw"
+
+* each window is read in the next period, at the clock fall (the ADC's edge)
+compose charges values 0 0 0.5 2.5 12 45 77 0 0 0
+shell rm -f windows.dat
+let n = 0
+while n < windows
+  let tsample = tfirst + (n + 1) * period + 12.75n
+  let tcode = tsample + 1.5n
+  let tbank = tsample - 6n
+  meas tran vmant find v(mant) at=$&tsample
+  meas tran vref find v(vreset) at=$&tsample
+  meas tran vr0 find v(range0) at=$&tcode
+  meas tran vr1 find v(range1) at=$&tcode
+  meas tran vbank find v(bank) at=$&tbank
+  meas tran vsup find v(vdd) at=$&tsample
+  let code = 2 * (vr1 gt vsup / 2) + (vr0 gt vsup / 2)
+  let drop = vref - vmant
+  let charge = charges[n]
+  echo "$&charge $&code $&drop" >> windows.dat
+  if charge eq 0
+    if vbank gt vsup / 2
+      meas tran vheld find v(xchip.hold_a0) at=$&tsample
+    else
+      meas tran vheld find v(xchip.hold_b0) at=$&tsample
+    end
+    let pedestal_mv = 1e3 * (vref - vheld)
+    echo "pedestal_mv = $&pedestal_mv"
+  end
+  let n = n + 1
+end
+.endc
+.end

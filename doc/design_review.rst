@@ -1,0 +1,128 @@
+Design review
+=============
+
+The channel plan was read against the specification before any circuit was
+drawn, looking for cases that break it at the worst corner with real loads.
+Each serious finding below changed the plan and has a bench or run that shows
+the fix working. The minor ones are recorded with the reason for the choice
+made. A second reading of the plan later added cases R17 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - R1
+     - serious
+     - With plain NMOS steering switches the range node follows its cap for
+       part of the window. Range 0's 64 drains then add to the 1 pF, so an
+       empty window after a range-1 charge reads far above 150 mV and the
+       range-0 slope kinks.
+     - Range nodes held at one level by saturated steering cascodes whose
+       size follows the range's unit count, the dump on the same slice.
+     - ``channel`` (pedestal of every empty window, one after 77 pC on each
+       bank), ``linearity`` (real steering edges on both banks)
+   * - R2
+     - serious
+     - At 12.8 uA the splitter alone gives ``in`` a 25 ns time constant, and
+       a fixed loop gain fast enough there has no phase margin at 2 mA. With
+       the anode switched away in calibration only about 1.5 pF stays on
+       ``in``.
+     - Gain-stage load fed from a copy of the dump current, so loop gain
+       falls as current rises. A 10 pF MIM stands in for the anode during
+       calibration.
+     - ``input_loop`` (phase margin at 12.8 uA, 32 uA, 128 uA, 512 uA,
+       2.05 mA and in calibration, ``in`` at window end after 0.96 pC and
+       77 pC)
+   * - R3
+     - serious
+     - A class-A follower pulls the gate line down at only 0.5 mA after a
+       77 pC pulse, so ``in`` rises and several empty windows read near 0.
+     - Push-pull gate-line driver with about 1.5 mA of transient pull-down.
+     - ``channel`` (empty windows after 77 pC on both banks),
+       ``input_loop`` (``in`` after 77 pC)
+   * - R4
+     - serious
+     - A clamp on the range node cannot go from nanoamperes to milliamperes
+       fast enough, so range 0's units drop out on a large pulse and range 3
+       integrates too much (gain ratio 3 near +5%).
+     - Always-on overflow branch on every range (1/16 of its current), reset
+       raised to 1.35 V with the threshold at 0.75 V.
+     - ``gain`` (77 pC pulse, smallest range-node headroom over ``in``)
+   * - R5
+     - serious
+     - A 16 um2 unit has 1.04% sigma on range 3, so most mismatch seeds miss
+       the 4% ratio limit.
+     - Units of at least 25 um2 near 11/V, each its own instance.
+     - ``gain`` (ratio errors over 30 mismatch samples)
+   * - R6
+     - serious
+     - The search reads range 0 at 600 mV, so its bow and the low MIM corner
+       enter the pedestal, up to 6.6 mV at ff_hot.
+     - Half-step branch, switching events under 2 fC, bow budgeted.
+     - ``channel`` (pedestal at every corner), ``linearity``
+   * - R7
+     - serious
+     - A single-pole buffer at 60 degrees needs 12 to 13.6 ns to settle to
+       0.3% at ss_cold, against 9 ns available.
+     - Mid-window precharge keeps steps under 240 mV, second pole at three
+       times the unity-gain frequency or more, 1/wu at most 2 ns into 1.15 pF.
+     - ``settling`` (at 0, 27 and 70 C at each corner), ``buffer_loop``
+   * - R8
+     - serious
+     - Seams move with the MIM corners, so a charge placed 15% inside a seam
+       reads the wrong range at ff_hot.
+     - Bench charges at least 20% of a range inside every seam.
+     - ``channel`` (function rows at every corner)
+   * - R9
+     - minor
+     - The held cap shares charge with the precharged mux bus, about 2 mV per
+       10 fF.
+     - Pedestal read at the held node, the model carries the sharing.
+     - ``channel`` (pedestal at the held node)
+   * - R10
+     - minor
+     - Calibration trims only bank A of the range-0 comparator, so bank B
+       and comparators 1 and 2 keep their offsets at the seams.
+     - A known limit of the technique, about one code.
+     - not run yet (the channel model's seam gap)
+   * - R11
+     - minor
+     - The input gate switch injects about 10 fC in the window in which it
+       closes.
+     - Anode reconnected one window before calibration ends, pedestal read
+       after that window.
+     - ``channel`` (pedestal)
+   * - R12
+     - minor
+     - A late comparator at a seam could move the mux select after the
+       buffer has started to settle.
+     - Select latch closing at 2.8 ns, range code registered from it.
+     - ``channel`` (function rows)
+   * - R13
+     - minor
+     - Releasing the reset late in the period needs a long delay with a
+       wide corner spread.
+     - Reset released at the rising edge, steering one make-before-break
+       delay later, strobe timed from the steering edge.
+     - ``channel`` (function rows at every corner)
+   * - R14
+     - minor
+     - The MIM corners move full scale from 72 to 92 pC.
+     - Stated in the signal plan, full scale per corner in the datasheet.
+     - not built yet (datasheet)
+   * - R15
+     - minor
+     - The native follower has headroom only at L = 0.5 to 0.6 um.
+     - Length fixed in the input stage.
+     - ``input_loop`` at ss_cold
+   * - R16
+     - minor
+     - The first CPU estimate left out three temperatures and the drawn
+       core's checks.
+     - Budget recounted (about 130 CPU-minutes).
+     - CI time of each landing
