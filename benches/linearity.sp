@@ -1,0 +1,119 @@
+Homrex front end: range-0 linearity over twelve charges on both banks
+.include $ROOT/spice/frontend.spice
+
+* supply, reference and levels
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.5
+vgnd vss 0 0
+iref vdd iref 10u
+rref vdd iref 10meg
+vrs vrs_s 0 1.35
+rrs vrs_s vreset 10
+vth vth_s 0 0.75
+rth vth_s vthr 10
+
+* receiving diodes of the comparator and buffer currents
+xlib0 ib_cmp0 ib_cmp0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlib1 ib_cmp1 ib_cmp1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlib2 ib_cmp2 ib_cmp2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlib3 ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* static logic through 50 ohm: pedestal code 32, gate open
+vc0 c0s 0 0
+rc0 c0s code0 50
+vc1 c1s 0 0
+rc1 c1s code1 50
+vc2 c2s 0 0
+rc2 c2s code2 50
+vc3 c3s 0 0
+rc3 c3s code3 50
+vc4 c4s 0 0
+rc4 c4s code4 50
+vc5 c5s 0 {vdd}
+rc5 c5s code5 50
+vhf hfs 0 0
+rhf hfs half 50
+vgo gos 0 {vdd}
+rgo gos gate_on 50
+
+* comparator input and mux switch on every held cap
+cla0 hold_a0 0 30f
+cla1 hold_a1 0 30f
+cla2 hold_a2 0 30f
+cla3 hold_a3 0 30f
+clb0 hold_b0 0 30f
+clb1 hold_b1 0 30f
+clb2 hold_b2 0 30f
+clb3 hold_b3 0 30f
+
+* bank timing as the drivers give it: window k starts at 15 ns + 25 ns k, A integrates in even windows
+vsa sas 0 pulse(0 {vdd} 15.3n 0.5n 0.5n 24.7n 50n)
+rsa sas steer_a 50
+vsb sbs 0 pulse({vdd} 0 15.5n 0.5n 0.5n 24.3n 50n)
+rsb sbs steer_b 50
+vra ras 0 pulse({vdd} 0 4.5n 0.5n 0.5n 13n 50n)
+rra ras rst_a_n 50
+vrb rbs 0 pulse({vdd} 0 29.5n 0.5n 0.5n 13n 50n)
+rrb rbs rst_b_n 50
+
+* anode: photomultiplier sink with 10 pF; window 0 only settles the start
+canode anode 0 10p
+ianode anode 0 pwl(0 0
++ 70n 0 72n 8e-06 80n 8e-06 82n 0
++ 95n 0 97n 1.6e-05 105n 1.6e-05 107n 0
++ 120n 0 122n 2.4e-05 130n 2.4e-05 132n 0
++ 145n 0 147n 3.2e-05 155n 3.2e-05 157n 0
++ 170n 0 172n 4e-05 180n 4e-05 182n 0
++ 195n 0 197n 4.8e-05 205n 4.8e-05 207n 0
++ 220n 0 222n 5.6e-05 230n 5.6e-05 232n 0
++ 245n 0 247n 6.4e-05 255n 6.4e-05 257n 0
++ 270n 0 272n 7.2e-05 280n 7.2e-05 282n 0
++ 295n 0 297n 8e-05 305n 8e-05 307n 0
++ 320n 0 322n 8.8e-05 330n 8.8e-05 332n 0)
+
+xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
++ steer_a steer_b rst_a_n rst_b_n gate_on half code0 code1 code2 code3 code4 code5
++ iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf vdd vss frontend
+
+.control
+save hold_a0 hold_b0
+tran 20p 352n
+echo "# charge_pc drop_v" > linearity.dat
+meas tran h1 find v(hold_b0) at=75n
+let d1 = 1.35 - h1
+echo "0 $&d1" >> linearity.dat
+meas tran h2 find v(hold_a0) at=100n
+let d2 = 1.35 - h2
+echo "0.08 $&d2" >> linearity.dat
+meas tran h3 find v(hold_b0) at=125n
+let d3 = 1.35 - h3
+echo "0.16 $&d3" >> linearity.dat
+meas tran h4 find v(hold_a0) at=150n
+let d4 = 1.35 - h4
+echo "0.24 $&d4" >> linearity.dat
+meas tran h5 find v(hold_b0) at=175n
+let d5 = 1.35 - h5
+echo "0.32 $&d5" >> linearity.dat
+meas tran h6 find v(hold_a0) at=200n
+let d6 = 1.35 - h6
+echo "0.4 $&d6" >> linearity.dat
+meas tran h7 find v(hold_b0) at=225n
+let d7 = 1.35 - h7
+echo "0.48 $&d7" >> linearity.dat
+meas tran h8 find v(hold_a0) at=250n
+let d8 = 1.35 - h8
+echo "0.56 $&d8" >> linearity.dat
+meas tran h9 find v(hold_b0) at=275n
+let d9 = 1.35 - h9
+echo "0.64 $&d9" >> linearity.dat
+meas tran h10 find v(hold_a0) at=300n
+let d10 = 1.35 - h10
+echo "0.72 $&d10" >> linearity.dat
+meas tran h11 find v(hold_b0) at=325n
+let d11 = 1.35 - h11
+echo "0.8 $&d11" >> linearity.dat
+meas tran h12 find v(hold_a0) at=350n
+let d12 = 1.35 - h12
+echo "0.88 $&d12" >> linearity.dat
+.endc
+.end

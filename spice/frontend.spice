@@ -1,0 +1,29 @@
+* Homrex front end: gate switch and input loop, splitter, steering, held caps, pedestal DAC, bias
+
+.subckt frontend anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
++ steer_a steer_b rst_a_n rst_b_n gate_on half code0 code1 code2 code3 code4 code5
++ iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf vdd vss
+
+* gate switch, input loop and gate-line driver, sensing in directly
+xis anode in in gl gate_on vref vcas pb iref vdd vss input_stage
+
+* 128 units: 64, 16, 4 and 1 to the ranges, 43 to the dump
+xsp in gl r0 r1 r2 r3 dump vss splitter
+
+* tracking gate lines, cascode slices, clamps, dump diode, standing-share injection
+xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
++ steer_a steer_b pb pinj iref vdd vss steering
+
+* held caps, one cell a range
+xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
+xi1 hold_a1 hold_b1 rst_a_n rst_b_n vreset vdd vss integrator
+xi2 hold_a2 hold_b2 rst_a_n rst_b_n vreset vdd vss integrator
+xi3 hold_a3 hold_b3 rst_a_n rst_b_n vreset vdd vss integrator
+
+* pedestal sink on in
+xdac in code0 code1 code2 code3 code4 code5 half dref vdd vss pedestal_dac
+
+* reference mirrors, standing sink, levels
+xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pb pinj vref vcas dref vdd vss bias
+
+.ends frontend
