@@ -59,16 +59,16 @@ canode anode 0 10p
 ian anode 0 dc 0 pwl(0 0 70n 0 72n 96u 80n 96u 82n 0 120n 0 122n 7.7m 130n 7.7m 132n 0)
 
 * front end with the sense input brought out: a large L and C break the loop for ac only
-xis anode in sense gl gate_on vref vcas pb iref vdd vss input_stage
+xis anode in sense gl gate_on vref vcas pbs nb vdd vss input_stage
 xsp in gl r0 r1 r2 r3 dump vss splitter
 xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
-+ steer_a steer_b pb pinj iref vdd vss steering
++ steer_a steer_b pbs pinj nb vdd vss steering
 xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
 xi1 hold_a1 hold_b1 rst_a_n rst_b_n vreset vdd vss integrator
 xi2 hold_a2 hold_b2 rst_a_n rst_b_n vreset vdd vss integrator
 xi3 hold_a3 hold_b3 rst_a_n rst_b_n vreset vdd vss integrator
 xdac in code0 code1 code2 code3 code4 code5 half dref vdd vss pedestal_dac
-xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pb pinj vref vcas dref vdd vss bias
+xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pinj pbs nb vref vcas dref vdd vss bias
 lbreak in sense 1e3
 cbreak sense inj 1e3
 vinj inj 0 dc 0 ac 1

@@ -13,8 +13,9 @@ C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=ib_cmp1}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=ib_cmp2}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=ib_buf}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=in}
-C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=pb}
 C {devices/iopin.sym} -400 400 0 0 {name=p10 lab=pinj}
+C {devices/iopin.sym} -400 640 0 0 {name=p16 lab=pbs}
+C {devices/iopin.sym} -400 680 0 0 {name=p17 lab=nb}
 C {devices/iopin.sym} -400 440 0 0 {name=p11 lab=vref}
 C {devices/iopin.sym} -400 480 0 0 {name=p12 lab=vcas}
 C {devices/iopin.sym} -400 520 0 0 {name=p13 lab=dref}
@@ -23,117 +24,151 @@ C {devices/iopin.sym} -400 600 0 0 {name=p15 lab=vss}
 T {reference} 0 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref L=2 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {10 uA diode at 1 uA a square, so copies saturate at 0.1 V} -60 45 0 0 0.2 0.2 {}
+T {10 uA at 1 uA a square, so copies saturate at 0.1 V; its gate line nb is driven by the follower} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cnb model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l5 lab=iref}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l6 lab=vss}
-T {5 pF on the NMOS gate line} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mpf L=2 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 pF on iref sets the dominant pole of the follower loop} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mpf L=2 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=pb}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=iref}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=nb}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 lab=vss}
 T {feeds the PMOS diode} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpd L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpd L=1 W=75 nf=10 mult=1 ad=10.875 as=13.05 pd=77.9 ps=93.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 lab=pb}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=pb}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l14 lab=vdd}
-T {10 uA PMOS diode} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cpb model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {50 uA PMOS diode at L=1, so the gate line slews and settles well inside 100 ns} 840 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cpb model=cap_mim_m3_1 W=20 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l16 lab=pb}
-T {5 pF on the PMOS gate line against switching kicks} 1140 45 0 0 0.2 0.2 {}
+T {0.5 pF against switching kicks; more slows the start-up} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mpfs L=2 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l85 lab=pbs}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l86 lab=nb}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l88 lab=vss}
+T {100 uA into the fast PMOS diode} 1440 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mpds L=0.5 W=75 nf=10 mult=1 ad=10.875 as=13.05 pd=77.9 ps=93.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l89 lab=pbs}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l90 lab=pbs}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l92 lab=vdd}
+T {L=0.5 diode for the followers, tails and pull-ups whose exact current does not matter; settles in a few ns} 1740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cpbs model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l94 lab=pbs}
+T {1 pF against the steering kicks} 2040 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 0 0 0 {name=Mnbf L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l96 lab=iref}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l97 lab=nb}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l98 lab=vss}
+T {native follower drives the 20 pF of NMOS gates on nb, which left on iref would settle in over 100 ns; iref sits only about 0.1 V above nb} 2340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mnbd L=2 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l99 lab=nb}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l100 lab=nb}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l102 lab=vss}
+T {50 uA diode load for the follower, low impedance on nb} 2640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=Mnbc L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l103 lab=iref}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l104 lab=iref}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l105 lab=nb}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l106 lab=vss}
+T {clamp: holds iref one Vgs above nb while vdd is still low, off once the follower runs} 2940 45 0 0 0.2 0.2 {}
 T {standing sink on in and its injection reference} 0 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mstand L=2 W=230.4 nf=128 mult=1 ad=33.408 as=33.93 pd=267.52 ps=271.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=in}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=iref}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=nb}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {115.2 uA in 128 fingers of 1.8 um, 0.9 uA a splitter unit} -60 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=Mjf L=2 W=18 nf=10 mult=1 ad=2.61 as=3.132 pd=20.9 ps=25.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=Mjf L=2 W=72 nf=40 mult=1 ad=10.44 as=10.962 pd=83.6 ps=87.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l21 lab=pinj}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l22 lab=iref}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l24 lab=vss}
-T {9 uA in the same 1.8 um fingers, so the ratio to the standing sink is exact} 240 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=Mjd L=2 W=26.2 nf=10 mult=1 ad=3.799 as=4.5588 pd=29.1 ps=34.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {36 uA in the same 1.8 um fingers, so the ratio to the standing sink is exact} 240 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=Mjd L=1 W=52.4 nf=40 mult=1 ad=7.598 as=7.9779 pd=64 ps=67.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l25 lab=pinj}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=pinj}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l28 lab=vdd}
-T {injection diode, 0.9 uA a finger} 540 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cpinj model=cap_mim_m3_1 W=30 L=50 MF=1 spiceprefix=X}
+T {injection diode, 0.9 uA a finger at L=1} 540 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cpinj model=cap_mim_m3_1 W=20 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l30 lab=pinj}
-T {3 pF on the injection gate line} 840 305 0 0 0.2 0.2 {}
+T {0.5 pF on the injection gate line, small enough to settle during the supply ramp} 840 305 0 0 0.2 0.2 {}
 T {currents out} 0 430 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mo0 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mo0 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l31 lab=ib_cmp0}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l32 lab=pb}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l34 lab=vdd}
 T {10 uA} -60 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Mo1 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Mo1 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l35 lab=ib_cmp1}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l36 lab=pb}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l38 lab=vdd}
 T {10 uA} 240 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=Mo2 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=Mo2 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l39 lab=ib_cmp2}
 C {devices/lab_pin.sym} 580 520 0 0 {name=l40 lab=pb}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l42 lab=vdd}
 T {10 uA} 540 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=Mo3 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=Mo3 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l43 lab=ib_buf}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l44 lab=pb}
 C {devices/lab_pin.sym} 920 490 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l46 lab=vdd}
 T {10 uA} 840 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=Mo4 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=Mo4 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l47 lab=dref}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l48 lab=pb}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1220 520 0 1 {name=l50 lab=vdd}
 T {10 uA} 1140 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=Mo5 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=Mo5 L=1 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l51 lab=vref}
 C {devices/lab_pin.sym} 1480 520 0 0 {name=l52 lab=pb}
 C {devices/lab_pin.sym} 1520 490 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l54 lab=vdd}
-T {10 uA} 1440 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mo6 L=2 W=30 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 uA, so vref settles in about 30 ns} 1440 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mo6 L=1 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l55 lab=vcas}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l56 lab=pb}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l58 lab=vdd}
-T {10 uA} -60 825 0 0 0.2 0.2 {}
+T {40 uA, so vcas settles in about 20 ns} -60 825 0 0 0.2 0.2 {}
 T {levels} 0 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=Rvref W=0.69 L=46.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=Rvref W=0.69 L=11.65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l59 lab=vref}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l61 lab=vss}
-T {about 22 kohm, vref near 0.22 V} -60 1085 0 0 0.2 0.2 {}
+T {about 5.5 kohm at 40 uA, vref near 0.22 V} -60 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1040 0 0 {name=Cvref model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1010 0 1 {name=l62 lab=vref}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l63 lab=vss}
-T {5 pF filters the resistor noise} 240 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1040 0 0 {name=Mcas L=0.15 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {5 pF: kT/C noise does not depend on the resistor} 240 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1040 0 0 {name=Mcas L=0.15 W=5.6 nf=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l64 lab=vcas}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l65 lab=vcas}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l66 lab=vcr}
 C {devices/lab_pin.sym} 620 1040 0 1 {name=l67 lab=vss}
 T {tracks the cascode Vgs} 540 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=Rcas W=0.69 L=74.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=Rcas W=0.69 L=18.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1010 0 1 {name=l68 lab=vcr}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l70 lab=vss}
-T {about 35 kohm, 0.35 V under the cascode source} 840 1085 0 0 0.2 0.2 {}
+T {about 8.8 kohm, 0.35 V under the cascode source} 840 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1040 0 0 {name=Ccas model=cap_mim_m3_1 W=20 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1010 0 1 {name=l71 lab=vcas}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l72 lab=vss}

@@ -11,8 +11,8 @@ C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=gl}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=gate_on}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vref}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vcas}
-C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=pb}
-C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=iref}
+C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=pbs}
+C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=nb}
 C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p10 lab=vss}
 T {gate switch and calibration load} 0 -90 0 0 0.3 0.3 {}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=l26 lab=vdd}
 T {feeds the park follower only while gated off} -60 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=Mpsk L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l27 lab=pks}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l28 lab=iref}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l28 lab=nb}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l30 lab=vss}
 T {4 uA, 1 uA a unit like the splitter at rest} 240 305 0 0 0.2 0.2 {}
@@ -75,9 +75,9 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l36 lab=sense}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l37 lab=ins}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l38 lab=vdd}
 T {lifts in by about 0.8 V for the lvt pair} -60 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Mfsi L=2 W=60 nf=2 mult=1 ad=8.7 as=17.4 pd=60.58 ps=121.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Mfsi L=0.5 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l39 lab=ins}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l40 lab=pb}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l40 lab=pbs}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 320 520 0 1 {name=l42 lab=vdd}
 T {20 uA follower bias} 240 565 0 0 0.2 0.2 {}
@@ -87,9 +87,9 @@ C {devices/lab_pin.sym} 580 520 0 0 {name=l44 lab=vref}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l45 lab=refs}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l46 lab=vdd}
 T {matches the sense follower} 540 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=Mfri L=2 W=60 nf=2 mult=1 ad=8.7 as=17.4 pd=60.58 ps=121.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=Mfri L=0.5 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l47 lab=refs}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l48 lab=pb}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l48 lab=pbs}
 C {devices/lab_pin.sym} 920 490 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l50 lab=vdd}
 T {20 uA follower bias} 840 565 0 0 0.2 0.2 {}
@@ -130,9 +130,15 @@ C {devices/lab_pin.sym} 1480 780 0 0 {name=l72 lab=d1}
 C {devices/lab_pin.sym} 1520 750 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l74 lab=vdd}
 T {mirror load} 1440 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=Mbal L=2 W=110 nf=4 mult=1 ad=15.95 as=23.925 pd=111.16 ps=166.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=lMbald lab=d1}
+C {devices/lab_pin.sym} 1780 780 0 0 {name=lMbalg lab=nb}
+C {devices/lab_pin.sym} 1820 810 0 1 {name=lMbals lab=vss}
+C {devices/lab_pin.sym} 1820 780 0 1 {name=lMbalb lab=vss}
+T {55 uA off the diode side: balances the 30 uA chain sink on go and the mirror's output conductance, so in rests at vref} 1740 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mtail L=2 W=600 nf=24 mult=1 ad=87 as=94.25 pd=606.96 ps=657.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l75 lab=tail}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l76 lab=iref}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l76 lab=nb}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l78 lab=vss}
 T {300 uA tail} -60 1085 0 0 0.2 0.2 {}
@@ -155,7 +161,7 @@ C {devices/lab_pin.sym} 320 1300 0 1 {name=l88 lab=x}
 T {level shift, one sixth of the down follower} 240 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=Mch L=2 W=60 nf=2 mult=1 ad=8.7 as=17.4 pd=60.58 ps=121.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l89 lab=gop}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l90 lab=iref}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l90 lab=nb}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l92 lab=vss}
 T {30 uA chain sink} 540 1345 0 0 0.2 0.2 {}
@@ -184,3 +190,40 @@ C {devices/capa.sym} 300 1560 0 0 {name=Cwanode value=50f footprint=1206 device=
 C {devices/lab_pin.sym} 300 1530 0 1 {name=l105 lab=anode}
 C {devices/lab_pin.sym} 300 1590 0 1 {name=l106 lab=vss}
 T {estimated wire load} 240 1605 0 0 0.2 0.2 {}
+T {overshoot pull-down on in} 0 1690 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=Mr1 L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=lMr1t lab=rt}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=lMr1g lab=refs}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=lMr1o lab=pdg}
+C {devices/lab_pin.sym} 20 1820 0 1 {name=lMr1b lab=rt}
+T {reference side on the lifted vref, right from the first nanosecond; wide for weak inversion and a sharp switch} -60 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1820 0 0 {name=Mr2 L=1 W=64 nf=4 mult=1 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1790 0 1 {name=lMr2t lab=rt}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=lMr2g lab=ins}
+C {devices/lab_pin.sym} 320 1850 0 1 {name=lMr2o lab=rd2}
+C {devices/lab_pin.sym} 320 1820 0 1 {name=lMr2b lab=rt}
+T {sense side, 1.6 times wider: the output stays low until ins is about 15 mV above refs} 240 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1820 0 0 {name=Mrt L=0.5 W=75 nf=10 mult=1 ad=10.875 as=13.05 pd=77.9 ps=93.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=lMrtt lab=vdd}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=lMrtg lab=pbs}
+C {devices/lab_pin.sym} 620 1850 0 1 {name=lMrto lab=rt}
+C {devices/lab_pin.sym} 620 1820 0 1 {name=lMrtb lab=vdd}
+T {100 uA tail, so the output node swings in well under a nanosecond} 540 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=Mrd L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1790 0 1 {name=lMrdt lab=rd2}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=lMrdg lab=rd2}
+C {devices/lab_pin.sym} 920 1850 0 1 {name=lMrdo lab=vss}
+C {devices/lab_pin.sym} 920 1820 0 1 {name=lMrdb lab=vss}
+T {diode for the sense-side current} 840 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=Mrm L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1790 0 1 {name=lMrmt lab=pdg}
+C {devices/lab_pin.sym} 1180 1820 0 0 {name=lMrmg lab=rd2}
+C {devices/lab_pin.sym} 1220 1850 0 1 {name=lMrmo lab=vss}
+C {devices/lab_pin.sym} 1220 1820 0 1 {name=lMrmb lab=vss}
+T {pulls the output low while the sense side carries more} 1140 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=Mpd L=0.15 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=lMpdt lab=in}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=lMpdg lab=pdg}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=lMpdo lab=vss}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=lMpdb lab=vss}
+T {sinks up to a few mA from in while the output is high} -60 2125 0 0 0.2 0.2 {}

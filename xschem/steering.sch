@@ -20,9 +20,9 @@ C {devices/iopin.sym} -400 480 0 0 {name=p12 lab=hold_b2}
 C {devices/iopin.sym} -400 520 0 0 {name=p13 lab=hold_b3}
 C {devices/iopin.sym} -400 560 0 0 {name=p14 lab=steer_a}
 C {devices/iopin.sym} -400 600 0 0 {name=p15 lab=steer_b}
-C {devices/iopin.sym} -400 640 0 0 {name=p16 lab=pb}
+C {devices/iopin.sym} -400 640 0 0 {name=p16 lab=pbs}
 C {devices/iopin.sym} -400 680 0 0 {name=p17 lab=pinj}
-C {devices/iopin.sym} -400 720 0 0 {name=p18 lab=iref}
+C {devices/iopin.sym} -400 720 0 0 {name=p18 lab=nb}
 C {devices/iopin.sym} -400 760 0 0 {name=p19 lab=vdd}
 C {devices/iopin.sym} -400 800 0 0 {name=p20 lab=vss}
 T {tracking gate lines} 0 -90 0 0 0.3 0.3 {}
@@ -50,27 +50,27 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=gl}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=gcs}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=gcs}
 T {lvt follower at 150 uA sits about 0.45 V above gl; body at source} 840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mpua L=2 W=450 nf=16 mult=1 ad=65.25 as=73.4062 pd=454.64 ps=511.47 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mpua L=0.5 W=112.5 nf=9 mult=1 ad=18.125 as=18.125 pd=127.9 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 lab=pa}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=pb}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=pbs}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {150 uA pull-up, copy of the 10 uA PMOS diode} 1140 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mpub L=2 W=450 nf=16 mult=1 ad=65.25 as=73.4062 pd=454.64 ps=511.47 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {150 uA pull-up, 1.5 times the fast PMOS diode} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mpub L=0.5 W=112.5 nf=9 mult=1 ad=18.125 as=18.125 pd=127.9 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 lab=pb_b}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=pb}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=pbs}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-T {150 uA pull-up, copy of the 10 uA PMOS diode} 1440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mpuo L=2 W=450 nf=16 mult=1 ad=65.25 as=73.4062 pd=454.64 ps=511.47 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {150 uA pull-up, 1.5 times the fast PMOS diode} 1440 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mpuo L=0.5 W=112.5 nf=9 mult=1 ad=18.125 as=18.125 pd=127.9 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l25 lab=gon}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=pb}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=pbs}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
 T {same current as ga and gb, so dump sits level with the ranges} -60 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=Mpuc L=2 W=750 nf=24 mult=1 ad=108.75 as=117.8125 pd=756.96 ps=820.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=Mpuc L=0.5 W=187.5 nf=15 mult=1 ad=29 as=29 pd=204.64 ps=204.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l29 lab=gcs}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=pb}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l30 lab=pbs}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l32 lab=vdd}
 T {250 uA: 100 uA for the drop, the rest matches the other followers} 240 305 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l67 lab=vss}
 T {about 2.5 kohm, gc sits 0.25 V below gcs at 100 uA} -60 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=Mdel L=2 W=200 nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1010 0 1 {name=l68 lab=gc}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l69 lab=iref}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l69 lab=nb}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l71 lab=vss}
 T {100 uA copy of the 10 uA reference} 240 1085 0 0 0.2 0.2 {}
@@ -259,12 +259,12 @@ C {devices/lab_pin.sym} 920 2370 0 1 {name=l150 lab=r3}
 C {devices/lab_pin.sym} 920 2340 0 1 {name=l151 lab=vss}
 T {four times a slice; Vgs 0.25 V under the slices, so leakage stays small until the range overflows} 840 2385 0 0 0.2 0.2 {}
 T {standing-share injection} 0 2510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=2 W=172.8 nf=64 mult=1 ad=25.056 as=25.839 pd=191.36 ps=197.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=1 W=86.4 nf=64 mult=1 ad=12.528 as=12.9195 pd=104.96 ps=108.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l152 lab=j0}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l153 lab=pinj}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l155 lab=vdd}
-T {57.6 uA, one 0.9 uA finger a unit, same fingers as the injection diode} -60 2645 0 0 0.2 0.2 {}
+T {57.6 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} -60 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=Mja0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2630 0 1 {name=l156 lab=hold_a0}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l157 lab=sa_n}
@@ -277,12 +277,12 @@ C {devices/lab_pin.sym} 580 2600 0 0 {name=l161 lab=sb_n}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l162 lab=j0}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=l163 lab=vdd}
 T {into cap B while B integrates} 540 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=2 W=43.2 nf=16 mult=1 ad=6.264 as=7.047 pd=47.84 ps=53.82 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=1 W=21.6 nf=16 mult=1 ad=3.132 as=3.5235 pd=26.24 ps=29.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2630 0 1 {name=l164 lab=j1}
 C {devices/lab_pin.sym} 880 2600 0 0 {name=l165 lab=pinj}
 C {devices/lab_pin.sym} 920 2570 0 1 {name=l166 lab=vdd}
 C {devices/lab_pin.sym} 920 2600 0 1 {name=l167 lab=vdd}
-T {14.4 uA, one 0.9 uA finger a unit, same fingers as the injection diode} 840 2645 0 0 0.2 0.2 {}
+T {14.4 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} 840 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=Mja1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2630 0 1 {name=l168 lab=hold_a1}
 C {devices/lab_pin.sym} 1180 2600 0 0 {name=l169 lab=sa_n}
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} 1480 2600 0 0 {name=l173 lab=sb_n}
 C {devices/lab_pin.sym} 1520 2570 0 1 {name=l174 lab=j1}
 C {devices/lab_pin.sym} 1520 2600 0 1 {name=l175 lab=vdd}
 T {into cap B while B integrates} 1440 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=2 W=10.8 nf=4 mult=1 ad=1.566 as=2.349 pd=11.96 ps=17.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=1 W=5.4 nf=4 mult=1 ad=0.783 as=1.1745 pd=6.56 ps=9.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2890 0 1 {name=l176 lab=j2}
 C {devices/lab_pin.sym} -20 2860 0 0 {name=l177 lab=pinj}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 20 2860 0 1 {name=l179 lab=vdd}
-T {3.6 uA, one 0.9 uA finger a unit, same fingers as the injection diode} -60 2905 0 0 0.2 0.2 {}
+T {3.6 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} -60 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2860 0 0 {name=Mja2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2890 0 1 {name=l180 lab=hold_a2}
 C {devices/lab_pin.sym} 280 2860 0 0 {name=l181 lab=sa_n}
@@ -313,12 +313,12 @@ C {devices/lab_pin.sym} 580 2860 0 0 {name=l185 lab=sb_n}
 C {devices/lab_pin.sym} 620 2830 0 1 {name=l186 lab=j2}
 C {devices/lab_pin.sym} 620 2860 0 1 {name=l187 lab=vdd}
 T {into cap B while B integrates} 540 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=2 W=2.7 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=1 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2890 0 1 {name=l188 lab=j3}
 C {devices/lab_pin.sym} 880 2860 0 0 {name=l189 lab=pinj}
 C {devices/lab_pin.sym} 920 2830 0 1 {name=l190 lab=vdd}
 C {devices/lab_pin.sym} 920 2860 0 1 {name=l191 lab=vdd}
-T {0.9 uA, one 0.9 uA finger a unit, same fingers as the injection diode} 840 2905 0 0 0.2 0.2 {}
+T {0.9 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} 840 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2860 0 0 {name=Mja3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2890 0 1 {name=l192 lab=hold_a3}
 C {devices/lab_pin.sym} 1180 2860 0 0 {name=l193 lab=sa_n}
