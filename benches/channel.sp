@@ -61,7 +61,7 @@ let period = 25n
 * same as .param tfirst
 let tfirst = 1100n
 let windows = 10
-tran 20p 1375n
+tran 50p 1375n
 
 * calibration: clock periods from reset release to cal_done
 meas tran trelease when v(rst_n)=0.9 rise=1

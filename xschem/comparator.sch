@@ -183,3 +183,16 @@ C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=nbias}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=vss}
+T {preamp bleeders} 0 2400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2520 0 0 {name=MBLI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=lMBLIt lab=pin}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=lMBLIg lab=nbias}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=lMBLIo lab=vss}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=lMBLIb lab=vss}
+T {1 uA keeps pin from being pumped above vdd by the latch reset while the idle bank starves the pair} -60 2565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2520 0 0 {name=MBLR L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2490 0 1 {name=lMBLRt lab=pref}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=lMBLRg lab=nbias}
+C {devices/lab_pin.sym} 320 2550 0 1 {name=lMBLRo lab=vss}
+C {devices/lab_pin.sym} 320 2520 0 1 {name=lMBLRb lab=vss}
+T {same bleeder on pref, so the offset is untouched} 240 2565 0 0 0.2 0.2 {}

@@ -13,13 +13,13 @@ C {devices/capa.sym} 0 0 0 0 {name=Cwa value=30f footprint=1206 device="wire loa
 T {estimated wire load of the held node} -100 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=law lab=hold_a}
 C {devices/lab_pin.sym} 0 30 0 1 {name=lax lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mrsta L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reset switch: 1 pF from 0.75 V back to 1.35 V with tau under 1 ns at ss} 240 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mrsta L=0.15 W=12 nf=6 mult=1 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset switch, about 300 ohm: holds the fresh cap at vreset while the range node is restored at the start of the window} 240 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=la3 lab=vreset}
 C {devices/lab_pin.sym} 280 0 0 0 {name=la4 lab=rst_a_n}
 C {devices/lab_pin.sym} 320 30 0 1 {name=la5 lab=hold_a}
 C {devices/lab_pin.sym} 320 0 0 1 {name=la6 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mduma L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mduma L=0.15 W=6 nf=3 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {half-size dummy on the opposite phase takes back the channel charge} 440 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=la7 lab=hold_a}
 C {devices/lab_pin.sym} 480 0 0 0 {name=la8 lab=rst_a}
@@ -45,13 +45,13 @@ C {devices/capa.sym} 0 400 0 0 {name=Cwb value=30f footprint=1206 device="wire l
 T {estimated wire load of the held node} -100 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=lbw lab=hold_b}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lbx lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=Mrstb L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reset switch: 1 pF from 0.75 V back to 1.35 V with tau under 1 ns at ss} 240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=Mrstb L=0.15 W=12 nf=6 mult=1 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset switch, about 300 ohm: holds the fresh cap at vreset while the range node is restored at the start of the window} 240 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 1 {name=lb3 lab=vreset}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lb4 lab=rst_b_n}
 C {devices/lab_pin.sym} 320 430 0 1 {name=lb5 lab=hold_b}
 C {devices/lab_pin.sym} 320 400 0 1 {name=lb6 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=Mdumb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=Mdumb L=0.15 W=6 nf=3 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {half-size dummy on the opposite phase takes back the channel charge} 440 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 370 0 1 {name=lb7 lab=hold_b}
 C {devices/lab_pin.sym} 480 400 0 0 {name=lb8 lab=rst_b}

@@ -259,12 +259,12 @@ C {devices/lab_pin.sym} 920 2370 0 1 {name=l150 lab=r3}
 C {devices/lab_pin.sym} 920 2340 0 1 {name=l151 lab=vss}
 T {four times a slice; Vgs 0.25 V under the slices, so leakage stays small until the range overflows} 840 2385 0 0 0.2 0.2 {}
 T {standing-share injection} 0 2510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=1 W=86.4 nf=64 mult=1 ad=12.528 as=12.9195 pd=104.96 ps=108.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=1 W=75.168 nf=64 mult=1 ad=10.8994 as=11.24 pd=93.728 ps=96.657 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l152 lab=j0}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l153 lab=pinj}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l155 lab=vdd}
-T {57.6 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} -60 2645 0 0 0.2 0.2 {}
+T {fingers 13% narrower than the diode: the clamp leakage and the standing sink running short of 0.9 uA take that much of the standing share off the caps} -60 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=Mja0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2630 0 1 {name=l156 lab=hold_a0}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l157 lab=sa_n}
@@ -277,12 +277,12 @@ C {devices/lab_pin.sym} 580 2600 0 0 {name=l161 lab=sb_n}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l162 lab=j0}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=l163 lab=vdd}
 T {into cap B while B integrates} 540 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=1 W=21.6 nf=16 mult=1 ad=3.132 as=3.5235 pd=26.24 ps=29.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=1 W=18.792 nf=16 mult=1 ad=2.7248 as=3.0654 pd=23.432 ps=26.361 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2630 0 1 {name=l164 lab=j1}
 C {devices/lab_pin.sym} 880 2600 0 0 {name=l165 lab=pinj}
 C {devices/lab_pin.sym} 920 2570 0 1 {name=l166 lab=vdd}
 C {devices/lab_pin.sym} 920 2600 0 1 {name=l167 lab=vdd}
-T {14.4 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} 840 2645 0 0 0.2 0.2 {}
+T {same 13% trim} 840 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=Mja1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2630 0 1 {name=l168 lab=hold_a1}
 C {devices/lab_pin.sym} 1180 2600 0 0 {name=l169 lab=sa_n}
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} 1480 2600 0 0 {name=l173 lab=sb_n}
 C {devices/lab_pin.sym} 1520 2570 0 1 {name=l174 lab=j1}
 C {devices/lab_pin.sym} 1520 2600 0 1 {name=l175 lab=vdd}
 T {into cap B while B integrates} 1440 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=1 W=5.4 nf=4 mult=1 ad=0.783 as=1.1745 pd=6.56 ps=9.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=1 W=4.698 nf=4 mult=1 ad=0.6812 as=1.0218 pd=5.858 ps=8.787 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2890 0 1 {name=l176 lab=j2}
 C {devices/lab_pin.sym} -20 2860 0 0 {name=l177 lab=pinj}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 20 2860 0 1 {name=l179 lab=vdd}
-T {3.6 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} -60 2905 0 0 0.2 0.2 {}
+T {same 13% trim} -60 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2860 0 0 {name=Mja2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2890 0 1 {name=l180 lab=hold_a2}
 C {devices/lab_pin.sym} 280 2860 0 0 {name=l181 lab=sa_n}
@@ -313,12 +313,12 @@ C {devices/lab_pin.sym} 580 2860 0 0 {name=l185 lab=sb_n}
 C {devices/lab_pin.sym} 620 2830 0 1 {name=l186 lab=j2}
 C {devices/lab_pin.sym} 620 2860 0 1 {name=l187 lab=vdd}
 T {into cap B while B integrates} 540 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=1 W=1.35 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=1 W=1.175 nf=1 mult=1 ad=0.3407 as=0.3407 pd=2.93 ps=2.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2890 0 1 {name=l188 lab=j3}
 C {devices/lab_pin.sym} 880 2860 0 0 {name=l189 lab=pinj}
 C {devices/lab_pin.sym} 920 2830 0 1 {name=l190 lab=vdd}
 C {devices/lab_pin.sym} 920 2860 0 1 {name=l191 lab=vdd}
-T {0.9 uA, one 0.9 uA finger a unit, same fingers and L as the injection diode} 840 2905 0 0 0.2 0.2 {}
+T {same 13% trim} 840 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2860 0 0 {name=Mja3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2890 0 1 {name=l192 lab=hold_a3}
 C {devices/lab_pin.sym} 1180 2860 0 0 {name=l193 lab=sa_n}
@@ -344,3 +344,137 @@ C {devices/capa.sym} 600 3120 0 0 {name=Cwgon value=60f footprint=1206 device="w
 C {devices/lab_pin.sym} 600 3090 0 1 {name=l204 lab=gon}
 C {devices/lab_pin.sym} 600 3150 0 1 {name=l205 lab=vss}
 T {estimated wire load} 540 3165 0 0 0.2 0.2 {}
+T {kick compensation: the other bank line rises as this bank line falls} 0 3000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3130 0 0 {name=Mza0 L=0.15 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=169.28 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3100 0 1 {name=lMza0t lab=hold_a0}
+C {devices/lab_pin.sym} -20 3130 0 0 {name=lMza0g lab=gb}
+C {devices/lab_pin.sym} 20 3160 0 1 {name=lMza0o lab=hold_a0}
+C {devices/lab_pin.sym} 20 3130 0 1 {name=lMza0b lab=vss}
+T {half the cascode width, source and drain on the cap: cancels the drain overlap charge of the falling bank-A gates} -60 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3390 0 0 {name=Mzb0 L=0.15 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=169.28 ps=179.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3360 0 1 {name=lMzb0t lab=hold_b0}
+C {devices/lab_pin.sym} -20 3390 0 0 {name=lMzb0g lab=ga}
+C {devices/lab_pin.sym} 20 3420 0 1 {name=lMzb0o lab=hold_b0}
+C {devices/lab_pin.sym} 20 3390 0 1 {name=lMzb0b lab=vss}
+T {mirror image for bank B} -60 3435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3130 0 0 {name=Mza1 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3100 0 1 {name=lMza1t lab=hold_a1}
+C {devices/lab_pin.sym} 280 3130 0 0 {name=lMza1g lab=gb}
+C {devices/lab_pin.sym} 320 3160 0 1 {name=lMza1o lab=hold_a1}
+C {devices/lab_pin.sym} 320 3130 0 1 {name=lMza1b lab=vss}
+T {same for this range} 240 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3390 0 0 {name=Mzb1 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3360 0 1 {name=lMzb1t lab=hold_b1}
+C {devices/lab_pin.sym} 280 3390 0 0 {name=lMzb1g lab=ga}
+C {devices/lab_pin.sym} 320 3420 0 1 {name=lMzb1o lab=hold_b1}
+C {devices/lab_pin.sym} 320 3390 0 1 {name=lMzb1b lab=vss}
+T {same for this range} 240 3435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3130 0 0 {name=Mza2 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3100 0 1 {name=lMza2t lab=hold_a2}
+C {devices/lab_pin.sym} 580 3130 0 0 {name=lMza2g lab=gb}
+C {devices/lab_pin.sym} 620 3160 0 1 {name=lMza2o lab=hold_a2}
+C {devices/lab_pin.sym} 620 3130 0 1 {name=lMza2b lab=vss}
+T {same for this range} 540 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3390 0 0 {name=Mzb2 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3360 0 1 {name=lMzb2t lab=hold_b2}
+C {devices/lab_pin.sym} 580 3390 0 0 {name=lMzb2g lab=ga}
+C {devices/lab_pin.sym} 620 3420 0 1 {name=lMzb2o lab=hold_b2}
+C {devices/lab_pin.sym} 620 3390 0 1 {name=lMzb2b lab=vss}
+T {same for this range} 540 3435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3130 0 0 {name=Mza3 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3100 0 1 {name=lMza3t lab=hold_a3}
+C {devices/lab_pin.sym} 880 3130 0 0 {name=lMza3g lab=gb}
+C {devices/lab_pin.sym} 920 3160 0 1 {name=lMza3o lab=hold_a3}
+C {devices/lab_pin.sym} 920 3130 0 1 {name=lMza3b lab=vss}
+T {same for this range} 840 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3390 0 0 {name=Mzb3 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3360 0 1 {name=lMzb3t lab=hold_b3}
+C {devices/lab_pin.sym} 880 3390 0 0 {name=lMzb3g lab=ga}
+C {devices/lab_pin.sym} 920 3420 0 1 {name=lMzb3o lab=hold_b3}
+C {devices/lab_pin.sym} 920 3390 0 1 {name=lMzb3b lab=vss}
+T {same for this range} 840 3435 0 0 0.2 0.2 {}
+T {bank-line boost: pulls a turning-on line most of the way up at once, the follower sets the final level} 0 3700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3830 0 0 {name=Mlpa L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3800 0 1 {name=lMlpat lab=vdd}
+C {devices/lab_pin.sym} -20 3830 0 0 {name=lMlpag lab=ga}
+C {devices/lab_pin.sym} 20 3860 0 1 {name=lMlpao lab=galo}
+C {devices/lab_pin.sym} 20 3830 0 1 {name=lMlpab lab=vdd}
+T {threshold near 0.9 V, well short of the final level so the line never overshoots} -60 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3830 0 0 {name=Mlna L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3800 0 1 {name=lMlnat lab=galo}
+C {devices/lab_pin.sym} 280 3830 0 0 {name=lMlnag lab=ga}
+C {devices/lab_pin.sym} 320 3860 0 1 {name=lMlnao lab=vss}
+C {devices/lab_pin.sym} 320 3830 0 1 {name=lMlnab lab=vss}
+T {pull-down of the same inverter} 240 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3830 0 0 {name=Mnp1a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3800 0 1 {name=lMnp1at lab=vdd}
+C {devices/lab_pin.sym} 580 3830 0 0 {name=lMnp1ag lab=steer_a}
+C {devices/lab_pin.sym} 620 3860 0 1 {name=lMnp1ao lab=bsta_n}
+C {devices/lab_pin.sym} 620 3830 0 1 {name=lMnp1ab lab=vdd}
+T {NAND of steer and line-low} 540 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3830 0 0 {name=Mnp2a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 3800 0 1 {name=lMnp2at lab=vdd}
+C {devices/lab_pin.sym} 880 3830 0 0 {name=lMnp2ag lab=galo}
+C {devices/lab_pin.sym} 920 3860 0 1 {name=lMnp2ao lab=bsta_n}
+C {devices/lab_pin.sym} 920 3830 0 1 {name=lMnp2ab lab=vdd}
+T {NAND} 840 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3830 0 0 {name=Mnn1a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3800 0 1 {name=lMnn1at lab=bsta_n}
+C {devices/lab_pin.sym} 1180 3830 0 0 {name=lMnn1ag lab=steer_a}
+C {devices/lab_pin.sym} 1220 3860 0 1 {name=lMnn1ao lab=nsta}
+C {devices/lab_pin.sym} 1220 3830 0 1 {name=lMnn1ab lab=vss}
+T {NAND} 1140 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3830 0 0 {name=Mnn2a L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3800 0 1 {name=lMnn2at lab=nsta}
+C {devices/lab_pin.sym} 1480 3830 0 0 {name=lMnn2ag lab=galo}
+C {devices/lab_pin.sym} 1520 3860 0 1 {name=lMnn2ao lab=vss}
+C {devices/lab_pin.sym} 1520 3830 0 1 {name=lMnn2ab lab=vss}
+T {NAND} 1440 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4090 0 0 {name=Mbsta L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4060 0 1 {name=lMbstat lab=vdd}
+C {devices/lab_pin.sym} -20 4090 0 0 {name=lMbstag lab=bsta_n}
+C {devices/lab_pin.sym} 20 4120 0 1 {name=lMbstao lab=ga}
+C {devices/lab_pin.sym} 20 4090 0 1 {name=lMbstab lab=vdd}
+T {about 1 mA: the line and its 2 pF of cascode and dummy gates reach 0.9 V in about 2 ns} -60 4135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3830 0 0 {name=Mlpb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3800 0 1 {name=lMlpbt lab=vdd}
+C {devices/lab_pin.sym} 1780 3830 0 0 {name=lMlpbg lab=gb}
+C {devices/lab_pin.sym} 1820 3860 0 1 {name=lMlpbo lab=gblo}
+C {devices/lab_pin.sym} 1820 3830 0 1 {name=lMlpbb lab=vdd}
+T {same skewed inverter} 1740 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3830 0 0 {name=Mlnb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3800 0 1 {name=lMlnbt lab=gblo}
+C {devices/lab_pin.sym} 2080 3830 0 0 {name=lMlnbg lab=gb}
+C {devices/lab_pin.sym} 2120 3860 0 1 {name=lMlnbo lab=vss}
+C {devices/lab_pin.sym} 2120 3830 0 1 {name=lMlnbb lab=vss}
+T {pull-down of the same inverter} 2040 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3830 0 0 {name=Mnp1b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 3800 0 1 {name=lMnp1bt lab=vdd}
+C {devices/lab_pin.sym} 2380 3830 0 0 {name=lMnp1bg lab=steer_b}
+C {devices/lab_pin.sym} 2420 3860 0 1 {name=lMnp1bo lab=bstb_n}
+C {devices/lab_pin.sym} 2420 3830 0 1 {name=lMnp1bb lab=vdd}
+T {NAND of steer and line-low} 2340 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3830 0 0 {name=Mnp2b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3800 0 1 {name=lMnp2bt lab=vdd}
+C {devices/lab_pin.sym} 2680 3830 0 0 {name=lMnp2bg lab=gblo}
+C {devices/lab_pin.sym} 2720 3860 0 1 {name=lMnp2bo lab=bstb_n}
+C {devices/lab_pin.sym} 2720 3830 0 1 {name=lMnp2bb lab=vdd}
+T {NAND} 2640 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3830 0 0 {name=Mnn1b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 3800 0 1 {name=lMnn1bt lab=bstb_n}
+C {devices/lab_pin.sym} 2980 3830 0 0 {name=lMnn1bg lab=steer_b}
+C {devices/lab_pin.sym} 3020 3860 0 1 {name=lMnn1bo lab=nstb}
+C {devices/lab_pin.sym} 3020 3830 0 1 {name=lMnn1bb lab=vss}
+T {NAND} 2940 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 3830 0 0 {name=Mnn2b L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 3800 0 1 {name=lMnn2bt lab=nstb}
+C {devices/lab_pin.sym} 3280 3830 0 0 {name=lMnn2bg lab=gblo}
+C {devices/lab_pin.sym} 3320 3860 0 1 {name=lMnn2bo lab=vss}
+C {devices/lab_pin.sym} 3320 3830 0 1 {name=lMnn2bb lab=vss}
+T {NAND} 3240 3875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 4090 0 0 {name=Mbstb L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 4060 0 1 {name=lMbstbt lab=vdd}
+C {devices/lab_pin.sym} 1780 4090 0 0 {name=lMbstbg lab=bstb_n}
+C {devices/lab_pin.sym} 1820 4120 0 1 {name=lMbstbo lab=gb}
+C {devices/lab_pin.sym} 1820 4090 0 1 {name=lMbstbb lab=vdd}
+T {same boost for bank B} 1740 4135 0 0 0.2 0.2 {}
