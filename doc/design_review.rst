@@ -126,3 +126,55 @@ made. A second reading of the plan later added cases R17 to R22.
        core's checks.
      - Budget recounted (about 130 CPU-minutes).
      - CI time of each landing
+   * - R17
+     - serious
+     - A fixed steering gate level cannot keep the range node high enough
+       for the units at 60 uA a unit and low enough for the cascode at
+       0.1 uA a unit, at ss_cold. The overflow branch, sharing that gate,
+       drops the node by far more than its weak-inversion 0.1 V.
+     - Gate lines that follow the gate line itself through PMOS followers,
+       so every range node sits a fixed step above ``in`` at any current,
+       and a clamp four slices wide on a line 0.25 V lower in place of the
+       1/16 branch.
+     - ``gain`` (smallest range-node headroom over ``in`` during 77 pC, as
+       project rows)
+   * - R18
+     - serious
+     - After an overflow the range node ends the window low, and the fresh
+       cap of the next window pays for lifting it, so an empty window after
+       a large charge reads tens of millivolts high.
+     - The integrating bank's reset is released about 3 ns after its
+       steering turns on, so the range node is restored from vreset while
+       the fresh cap is still held.
+     - ``channel`` (pedestal of the empty windows after 77 pC on both banks,
+       held to the pedestal row)
+   * - R19
+     - serious
+     - After the fast fall of a 77 pC pulse the gate line lags, ``in`` rises,
+       and the loop then undershoots, so the next window integrates too
+       little.
+     - A pull-down on ``in`` that acts when ``in`` rises a few millivolts
+       above its level, with ``in`` at window end given its own row.
+     - ``input_loop`` (``in`` at window end after 77 pC, a project row),
+       ``channel`` (empty windows after 77 pC)
+   * - R20
+     - serious
+     - In calibration the anode floats, so a photomultiplier pulse then
+       drags it negative and pulls charge from ``in`` through the gate
+       switch, clearing a trial bit wrongly.
+     - While gated off, the anode is parked on four unit copies from the
+       gate line, which hold it at the level of ``in``.
+     - ``channel`` (a 77 pC pulse during calibration, then the pedestal)
+   * - R21
+     - serious
+     - With the half step on during the search and off afterwards, the trim
+       ends 50 to 150 nA low instead of centred.
+     - The half step is off during the search and on for good afterwards.
+     - ``channel`` (pedestal), the controller's own bench (not built yet)
+   * - R22
+     - serious
+     - The mantissa was valid for only 0.2 ns before the clock fall, where
+       the mux opened and the held bank was reset.
+     - Mux off, precharge and held-bank reset move to about 2 to 3 ns after
+       the clock fall, and the clock fall is the ADC's sampling edge.
+     - ``channel`` (every window's mantissa is read at the clock fall)
