@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test tcltest signoff channel clean
+.PHONY: all netlist rtl test channel clean
 
 all: netlist rtl
 
