@@ -24,14 +24,34 @@ window reads 150 mV on range 0.
 
 ## Results
 
-Figures of the schematic (not extracted), from `signoff sim` runs of the
-benches named in the table. The full table at every corner, with the
-figures that miss, is what `signoff run signoff/homrex.toml` prints;
-`signoff/pending` lists every row not met yet with its reason.
+All figures are of the schematic (nothing is drawn or extracted yet), from one
+`signoff run signoff/homrex.toml` over the three locked corners; the bench of
+each row is named. Rows not met stand in `signoff/pending` with their
+reasons. The channel meets its function at typical; the corners, the gain
+ratios and the pedestal are the open work.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| calibration_cycles | at most 40 | 34 cycles | `channel`, tt, schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function_typical (bad windows) | 0 | 0 | | | `channel` |
+| function (bad windows) | 0 | 0 | 8 | 9 | `channel` |
+| calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
+| power | at most 7 mW | 5.50 mW | | | `channel` |
+| pedestal | 145 to 155 mV | 160 to 166 mV | -54 to 19 mV | 109 to 253 mV | `channel` |
+| gain_ratio_1, 2, 3 (three sigma, 30 samples) | within 4% | +31%, +42%, +91% | | | `gain` |
+| linearity | at most 1.8 mV | 1.92 mV | 5.92 mV | 1.49 mV | `linearity` |
+| buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.094 mV | 0.107 mV | 0.065 mV | `settling` |
+| input_loop_phase_margin (worst of six cases, 0 to 70 C) | at least 55 deg | 56.9 deg | 63.8 deg (loop not regulating after the ramp) | 56.4 deg | `input_loop` |
+| buffer_phase_margin | at least 60 deg | 75.3 deg | 76.2 deg | 75.0 deg | `buffer_loop` |
+| noise (stretch, estimate from .noise) | at most 1 mV | 1.98 mV | 2.12 mV | 2.23 mV | `noise` |
+| in_recovery (project row) | at most 50 uV | 15.4 mV | 22.3 mV | 19.7 mV | `input_loop` |
+| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 47, 45, 66, 155 mV | 74, 72, 143, 193 mV | 24, 23, 26, 155 mV | `gain` |
+
+The channel bench at tt reads, window by window (mantissa drop below reset,
+nominal in brackets): empty 164 and 164 mV (150), 0.5 pC 338 mV (384),
+2.5 pC on range 1 320 mV (330), 12 pC on range 2 355 mV (361), 45 pC on
+range 3 348 mV (332), 77 pC on range 3 612 mV (566), then empty 170, 168 and
+165 mV (150). The model, the controller's own bench and its flow are not
+built yet, so their rows are not measured.
 
 ## How it works
 
