@@ -64,6 +64,10 @@ about 20 ns to settle. The standing share of each range is cancelled at the
 held cap of the integrating bank by a matched injection, so the caps see only
 the anode charge and the 12.8 uA pedestal.
 
+Each held cap is a 0.87 pF cap_mim_m3_1. With the drains of its 64 cascode
+slices (off dummy slices pad ranges 1 to 3 to the same count) the held node
+is about 1.07 pF on every range, so every range sees the same parasitic share.
+
 The steering cascodes sit on gate lines that are PMOS source followers of the
 units' gate line, so every range node stays a fixed step above `in` at any
 current. A cap that overflows hands its range current to a clamp on a line
