@@ -1,61 +1,11 @@
 Homrex front end: input loop gain at six operating points, and recovery of in after a pulse
 
-* supply, reference and levels
-vsup vdd_s 0 {vdd}
-rsup vdd_s vdd 0.5
-vgnd vss 0 0
-iref vdd iref 10u
-rref vdd iref 10meg
-vrs vrs_s 0 1.35
-rrs vrs_s vreset 10
-vth vth_s 0 0.75
-rth vth_s vthr 10
-
-* next stages on the bias outputs and the held caps
-xlib0 ib_cmp0 ib_cmp0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib1 ib_cmp1 ib_cmp1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib2 ib_cmp2 ib_cmp2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib3 ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cla0 hold_a0 0 30f
-cla1 hold_a1 0 30f
-cla2 hold_a2 0 30f
-cla3 hold_a3 0 30f
-clb0 hold_b0 0 30f
-clb1 hold_b1 0 30f
-clb2 hold_b2 0 30f
-clb3 hold_b3 0 30f
-
-* logic through 50 ohm: pedestal code 32, gate open
-vc0 c0s 0 0
-rc0 c0s code0 50
-vc1 c1s 0 0
-rc1 c1s code1 50
-vc2 c2s 0 0
-rc2 c2s code2 50
-vc3 c3s 0 0
-rc3 c3s code3 50
-vc4 c4s 0 0
-rc4 c4s code4 50
-vc5 c5s 0 {vdd}
-rc5 c5s code5 50
-vhf hfs 0 0
-rhf hfs half 50
-vgo gos 0 {vdd}
-rgo gos gate_on 50
-
-* banks: for the loop gain A integrates with its reset held, so the DC point stays put;
-* the transient alternates as the drivers do, windows starting at 15 ns + 25 ns k
-vsa sas 0 dc {vdd} pulse(0 {vdd} 15.3n 0.5n 0.5n 24.7n 50n)
-rsa sas steer_a 50
-vsb sbs 0 dc 0 pulse({vdd} 0 15.5n 0.5n 0.5n 24.3n 50n)
-rsb sbs steer_b 50
-vra ras 0 dc 0 pulse({vdd} 0 4.5n 0.5n 0.5n 13n 50n)
-rra ras rst_a_n 50
-vrb rbs 0 dc {vdd} pulse({vdd} 0 29.5n 0.5n 0.5n 13n 50n)
-rrb rbs rst_b_n 50
+* for the loop gain A is steered with its reset held, so the dc point stays put;
+* the transient alternates the banks as the drivers do
+.param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
+.include $ROOT/benches/frontend_sources.inc
 
 * anode: 10 pF, operating current for the loop gain, 0.96 pC and 77 pC pulses in the transient
-canode anode 0 10p
 ian anode 0 dc 0 pwl(0 0 70n 0 72n 96u 80n 96u 82n 0 120n 0 122n 7.7m 130n 7.7m 132n 0)
 
 * front end with the sense input brought out: a large L and C break the loop for ac only

@@ -1,63 +1,10 @@
 Homrex front end: range-0 linearity over twelve charges on both banks
 .include $ROOT/spice/frontend.spice
 
-* supply, reference and levels
-vsup vdd_s 0 {vdd}
-rsup vdd_s vdd 0.5
-vgnd vss 0 0
-iref vdd iref 10u
-rref vdd iref 10meg
-vrs vrs_s 0 1.35
-rrs vrs_s vreset 10
-vth vth_s 0 0.75
-rth vth_s vthr 10
-
-* receiving diodes of the comparator and buffer currents
-xlib0 ib_cmp0 ib_cmp0 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib1 ib_cmp1 ib_cmp1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib2 ib_cmp2 ib_cmp2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlib3 ib_buf ib_buf vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* static logic through 50 ohm: pedestal code 32, gate open
-vc0 c0s 0 0
-rc0 c0s code0 50
-vc1 c1s 0 0
-rc1 c1s code1 50
-vc2 c2s 0 0
-rc2 c2s code2 50
-vc3 c3s 0 0
-rc3 c3s code3 50
-vc4 c4s 0 0
-rc4 c4s code4 50
-vc5 c5s 0 {vdd}
-rc5 c5s code5 50
-vhf hfs 0 0
-rhf hfs half 50
-vgo gos 0 {vdd}
-rgo gos gate_on 50
-
-* comparator input and mux switch on every held cap
-cla0 hold_a0 0 30f
-cla1 hold_a1 0 30f
-cla2 hold_a2 0 30f
-cla3 hold_a3 0 30f
-clb0 hold_b0 0 30f
-clb1 hold_b1 0 30f
-clb2 hold_b2 0 30f
-clb3 hold_b3 0 30f
-
-* bank timing as the drivers give it: window k starts at 15 ns + 25 ns k, A integrates in even windows
-vsa sas 0 pulse(0 {vdd} 15.3n 0.5n 0.5n 24.7n 50n)
-rsa sas steer_a 50
-vsb sbs 0 pulse({vdd} 0 15.5n 0.5n 0.5n 24.3n 50n)
-rsb sbs steer_b 50
-vra ras 0 pulse({vdd} 0 4.5n 0.5n 0.5n 13n 50n)
-rra ras rst_a_n 50
-vrb rbs 0 pulse({vdd} 0 29.5n 0.5n 0.5n 13n 50n)
-rrb rbs rst_b_n 50
+.param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
+.include $ROOT/benches/frontend_sources.inc
 
 * anode: photomultiplier sink with 10 pF; window 0 only settles the start
-canode anode 0 10p
 ianode anode 0 pwl(0 0
 + 70n 0 72n 8e-06 80n 8e-06 82n 0
 + 95n 0 97n 1.6e-05 105n 1.6e-05 107n 0

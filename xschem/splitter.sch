@@ -13,12 +13,12 @@ C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=r3}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=dump}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vss}
 T {128 splitter units, each on its own for mismatch} 0 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M[127:0] L=0.9 W=28 nf=2 mult=1 ad=4.06 as=8.12 pd=28.58 ps=57.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M[127:0] L=2 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=r3,r2*4,r1*16,r0*64,dump*43}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gl}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=in}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {25.2 um2 a unit keeps the split within 0.75 percent sigma; L=0.9 for low DIBL between range nodes} -60 45 0 0 0.2 0.2 {}
+T {48 um2 at W/L 12: about 0.8 percent sigma over range 3's unit currents, Vdsat near 0.2 V at 64 uA} -60 45 0 0 0.2 0.2 {}
 T {wire loads} 0 170 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 260 0 0 {name=Cwin value=400f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l5 lab=in}

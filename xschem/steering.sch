@@ -259,12 +259,12 @@ C {devices/lab_pin.sym} 920 2370 0 1 {name=l150 lab=r3}
 C {devices/lab_pin.sym} 920 2340 0 1 {name=l151 lab=vss}
 T {four times a slice; Vgs 0.25 V under the slices, so leakage stays small until the range overflows} 840 2385 0 0 0.2 0.2 {}
 T {standing-share injection} 0 2510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=1 W=75.168 nf=64 mult=1 ad=10.8994 as=11.24 pd=93.728 ps=96.657 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mj0 L=1 W=334.08 nf=64 mult=1 ad=48.4416 as=49.9554 pd=352.64 ps=363.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l152 lab=j0}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l153 lab=pinj}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l155 lab=vdd}
-T {fingers 13% narrower than the diode: the clamp leakage and the standing sink running short of 0.9 uA take that much of the standing share off the caps} -60 2645 0 0 0.2 0.2 {}
+T {4.44 times the first build's 0.9 uA a unit, scaled with the standing sink} -60 2645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=Mja0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2630 0 1 {name=l156 lab=hold_a0}
 C {devices/lab_pin.sym} 280 2600 0 0 {name=l157 lab=sa_n}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 580 2600 0 0 {name=l161 lab=sb_n}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l162 lab=j0}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=l163 lab=vdd}
 T {into cap B while B integrates} 540 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=1 W=18.792 nf=16 mult=1 ad=2.7248 as=3.0654 pd=23.432 ps=26.361 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2600 0 0 {name=Mj1 L=1 W=83.52 nf=16 mult=1 ad=12.1104 as=13.6242 pd=88.16 ps=99.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2630 0 1 {name=l164 lab=j1}
 C {devices/lab_pin.sym} 880 2600 0 0 {name=l165 lab=pinj}
 C {devices/lab_pin.sym} 920 2570 0 1 {name=l166 lab=vdd}
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 1480 2600 0 0 {name=l173 lab=sb_n}
 C {devices/lab_pin.sym} 1520 2570 0 1 {name=l174 lab=j1}
 C {devices/lab_pin.sym} 1520 2600 0 1 {name=l175 lab=vdd}
 T {into cap B while B integrates} 1440 2645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=1 W=4.698 nf=4 mult=1 ad=0.6812 as=1.0218 pd=5.858 ps=8.787 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mj2 L=1 W=20.88 nf=4 mult=1 ad=3.0276 as=4.5414 pd=22.04 ps=33.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2890 0 1 {name=l176 lab=j2}
 C {devices/lab_pin.sym} -20 2860 0 0 {name=l177 lab=pinj}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l178 lab=vdd}
@@ -313,7 +313,7 @@ C {devices/lab_pin.sym} 580 2860 0 0 {name=l185 lab=sb_n}
 C {devices/lab_pin.sym} 620 2830 0 1 {name=l186 lab=j2}
 C {devices/lab_pin.sym} 620 2860 0 1 {name=l187 lab=vdd}
 T {into cap B while B integrates} 540 2905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=1 W=1.175 nf=1 mult=1 ad=0.3407 as=0.3407 pd=2.93 ps=2.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2860 0 0 {name=Mj3 L=1 W=5.2222 nf=1 mult=1 ad=1.5144 as=1.5144 pd=11.0244 ps=11.0244 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2890 0 1 {name=l188 lab=j3}
 C {devices/lab_pin.sym} 880 2860 0 0 {name=l189 lab=pinj}
 C {devices/lab_pin.sym} 920 2830 0 1 {name=l190 lab=vdd}
