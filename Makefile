@@ -6,9 +6,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test channel clean
+.PHONY: all netlist rtl layout test channel crossed clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,16 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: build/rtl/controller_cosim.vvp
 
+# drawn core: each Magic script writes its block's GDS
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1
+	@test -s $@ || { echo "layout: $< wrote no $@, see $(@D)/$*.magic.log" >&2; exit 1; }
+
 # Icarus image that ngspice loads through d_cosim
 build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	@mkdir -p $(@D)
@@ -31,7 +41,7 @@ clean:
 	rm -rf build
 
 # the project's test command: measurement scripts, then every sign-off configuration
-test: netlist rtl
+test: netlist rtl layout
 	tclsh tests/all.tcl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -39,6 +49,23 @@ test: netlist rtl
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# the channel at typical, with its figures
+# The channel at typical, with its figures. A missed row is printed by
+# signoff and is no build error; a run that left no window data is.
+CHANNEL_DATA := build/signoff/homrex.sim.channel/spec/channel/tt/windows.dat
 channel: netlist rtl
-	signoff sim signoff/homrex.toml channel --corner tt
+	@rm -f $(CHANNEL_DATA)
+	-signoff sim signoff/homrex.toml channel --corner tt
+	@test -s $(CHANNEL_DATA) || { echo "channel: the simulation left no window data" >&2; exit 1; }
+
+# Crossed corners, outside CI: each block's shortest bench once at each
+# crossing of signoff/crossed/crossed.toml; logs in build/crossed/
+CROSSED_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSED_BENCHES := input_loop gain boundary settling buffer_loop comparator drivers
+CROSSED_LOGS := $(foreach c,$(CROSSED_CORNERS),$(foreach b,$(CROSSED_BENCHES),build/crossed/$(c).$(b).log))
+
+crossed: $(CROSSED_LOGS)
+	@grep -H -E '^row |^[a-z_]+ [a-z_0-9]+: ' $(CROSSED_LOGS)
+
+build/crossed/%.log: netlist rtl
+	@mkdir -p $(@D)
+	signoff sim signoff/crossed/crossed.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) > $@ 2>&1 || true

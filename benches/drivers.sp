@@ -28,12 +28,12 @@ vsel0 sel0 0 {vdd}
 vsel1 sel1 0 0
 
 xctl clk rst_n cmp0 sel0 sel1 bank_i rsta_i rstb_i cal_i half_i
-+ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 range_i0 range_i1 done_i vdd vss controller_cosim
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 range_i0 range_i1 done_i toggle_i vdd vss controller_cosim
 
 xdut clk bank_i rsta_i rstb_i cal_i half_i code_i0 code_i1 code_i2 code_i3 code_i4 code_i5
 + range_i0 range_i1 done_i
 + steer_a steer_b rst_a_n rst_b_n strobe sample bank gate_on half code0 code1 code2 code3 code4 code5
-+ range0 range1 bank_out cal_done vdd vss drivers
++ range0 range1 bank_out cal_done vdd vss toggle_i drivers
 
 * estimated loads
 csa steer_a vss 0.5p

@@ -48,11 +48,14 @@ rhf hfs half 50
 vgo gos 0 {vdd * gate_open}
 rgo gos gate_on 50
 
-* Bank timing as the drivers give it. Window k starts at 15 ns + 25 ns k and
+* Clock and bank timing as the drivers give it. Window k starts at the clock
+* rise, 15 ns + 25 ns k, and
 * bank A integrates the even windows. The bank about to integrate leaves reset
 * by the window start, its steering edge follows 0.3 ns later (make before
 * break), and the held bank is reset from 14.5 ns into the window. The dc
 * values (A steered, B held in reset) serve the ac and noise analyses.
+vck cks 0 dc 0 pulse(0 {vdd} 14.75n 0.5n 0.5n 12n 25n)
+rck cks clk 50
 vsa sas 0 dc {vdd} pulse(0 {vdd} 15.3n 0.5n 0.5n 24.7n 50n)
 rsa sas steer_a 50
 vsb sbs 0 dc 0 pulse({vdd} 0 15.5n 0.5n 0.5n 24.3n 50n)

@@ -18,7 +18,8 @@ ianode anode 0 pwl(0 0
 
 xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 + steer_a steer_b rst_a_n rst_b_n gate_on half code0 code1 code2 code3 code4 code5
-+ iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf vdd vss frontend
++ iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf clk flag_a0 flag_a1 flag_a2 flag_b0 flag_b1 flag_b2
++ vdd vss frontend
 
 .control
 save hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3 xfe.in xfe.r0 xfe.r1 xfe.r2 xfe.r3

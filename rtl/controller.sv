@@ -1,8 +1,11 @@
 // Homrex channel controller.
 // After reset release it trims the pedestal DAC with a 6-bit successive
 // approximation: each trial lets bank A integrate four windows on the cal
-// capacitor, then reads the range-0 comparator in a fifth period. It then sets
-// the half step, reconnects the anode for one window and runs the ping-pong.
+// capacitor, then reads the range-0 comparator in a fifth period. Inside a
+// trial the drivers flip the steering to B for a moment at each window
+// boundary, so the calibrating cap sees the edges of four windows. It then
+// sets the half step, reconnects the anode for one window and runs the
+// ping-pong.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +21,8 @@ module controller (
     output logic       half,
     output logic [5:0] code,
     output logic [1:0] range,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       toggle
 );
 
   localparam logic [2:0] RESET     = 3'd0;
@@ -100,11 +104,13 @@ module controller (
   // settle before bank A is released at the next rising edge.
   always_ff @(negedge clk or negedge ready) begin
     if (!ready) begin
-      code  <= 6'b100000;
-      half  <= 1'b0;
-      range <= 2'd0;
+      code   <= 6'b100000;
+      half   <= 1'b0;
+      range  <= 2'd0;
+      toggle <= 1'b0;
     end else begin
-      range <= sel;
+      range  <= sel;
+      toggle <= (state == INTEGRATE) && (windows != 2'd3);
       if (state == COMPARE) begin
         code <= (code & ~(cmp0 ? probe : 6'd0)) | (probe >> 1);
         if (probe[0]) half <= 1'b1;
