@@ -17,6 +17,42 @@ let power_mw = -1000 * i(vsup) * v(vsup)
 echo "power_mw = $&power_mw"
 foreach level 0.75 1.2
   alter vin dc = $level
+
+  * operating point first: the follower must track its input with every
+  * device of the signal path saturated, or no margin is printed
+  op
+  let follow_error_mv = 1000 * (v(mant) - $level)
+  echo "follow_error_mv = $&follow_error_mv"
+  let unsaturated = 0
+  let margin = abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  let margin = abs(@m.xbuf.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuf.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+  let unsaturated = unsaturated + (margin lt 0)
+  echo "buffer_devices_unsaturated = $&unsaturated"
+  let regulating = (abs(follow_error_mv) lt 10) and (unsaturated eq 0)
+  if regulating eq 0
+    echo "operating point off, no margin printed at this level"
+    continue
+  end
+
   ac dec 40 10k 10g
   let h = v(mant)
   let t = h / (1 - h)
