@@ -19,32 +19,3 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gl}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=in}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {48 um2 at W/L 12: about 0.8 percent sigma over range 3's unit currents, Vdsat near 0.2 V at 64 uA} -60 45 0 0 0.2 0.2 {}
-T {wire loads} 0 170 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 260 0 0 {name=Cwin value=400f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l5 lab=in}
-C {devices/lab_pin.sym} 0 290 0 1 {name=l6 lab=vss}
-T {estimated wire load} -60 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 260 0 0 {name=Cwgl value=300f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 230 0 1 {name=l7 lab=gl}
-C {devices/lab_pin.sym} 300 290 0 1 {name=l8 lab=vss}
-T {estimated wire load} 240 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 260 0 0 {name=Cwr0 value=150f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l9 lab=r0}
-C {devices/lab_pin.sym} 600 290 0 1 {name=l10 lab=vss}
-T {estimated wire load} 540 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 260 0 0 {name=Cwr1 value=60f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 230 0 1 {name=l11 lab=r1}
-C {devices/lab_pin.sym} 900 290 0 1 {name=l12 lab=vss}
-T {estimated wire load} 840 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 260 0 0 {name=Cwr2 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=l13 lab=r2}
-C {devices/lab_pin.sym} 1200 290 0 1 {name=l14 lab=vss}
-T {estimated wire load} 1140 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 260 0 0 {name=Cwr3 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 230 0 1 {name=l15 lab=r3}
-C {devices/lab_pin.sym} 1500 290 0 1 {name=l16 lab=vss}
-T {estimated wire load} 1440 305 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 520 0 0 {name=Cwdump value=100f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 490 0 1 {name=l17 lab=dump}
-C {devices/lab_pin.sym} 0 550 0 1 {name=l18 lab=vss}
-T {estimated wire load} -60 565 0 0 0.2 0.2 {}
