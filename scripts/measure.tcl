@@ -80,32 +80,52 @@ proc measure::line_deviation {xs ys} {
     return $worst
 }
 
-# Gain ratio errors from rows {range charge drop}: the slope of each range
-# against range 0's, less the nominal 4^-k, in percent.
+# Gain ratio errors from rows {range bank charge drop}. Each range's slope is
+# fitted on each bank alone, so an offset between the banks cannot enter it,
+# and each ratio to range 0 is formed within a bank. For each range the bank
+# whose error is larger in size is reported, in percent of the nominal 4^-k.
 proc measure::ratio_errors {rows} {
-    set charges [dict create]
-    set drops [dict create]
+    set points [dict create]
     foreach row $rows {
-        lassign $row range charge drop
+        lassign $row range bank charge drop
         if {$range != int($range) || $range < 0 || $range > 3} {
             error "range '$range' is not 0 to 3"
         }
-        dict lappend charges [expr {int($range)}] $charge
-        dict lappend drops [expr {int($range)}] $drop
-    }
-    foreach range {0 1 2 3} {
-        if {![dict exists $charges $range]} {
-            error "no points for range $range"
+        if {$bank != int($bank) || $bank < 0 || $bank > 1} {
+            error "bank '$bank' is not 0 or 1"
         }
-        set slope($range) [lindex [fit_line [dict get $charges $range] [dict get $drops $range]] 0]
+        dict lappend points "[expr {int($range)}] [expr {int($bank)}]" $charge $drop
     }
-    if {$slope(0) == 0} {
-        error "range 0 has no gain"
+    foreach bank {0 1} {
+        foreach range {0 1 2 3} {
+            if {![dict exists $points "$range $bank"]} {
+                error "no points for range $range on bank $bank"
+            }
+            set charges {}; set drops {}
+            foreach {charge drop} [dict get $points "$range $bank"] {
+                lappend charges $charge
+                lappend drops $drop
+            }
+            set distinct [llength [lsort -unique -real $charges]]
+            if {$distinct < 3} {
+                error "range $range on bank $bank needs three charges, got $distinct"
+            }
+            set slope($range,$bank) [lindex [fit_line $charges $drops] 0]
+        }
+        if {$slope(0,$bank) == 0} {
+            error "range 0 has no gain on bank $bank"
+        }
     }
     set errors {}
     foreach range {1 2 3} {
-        set ratio [expr {$slope($range) / $slope(0)}]
-        lappend errors [expr {100.0 * ($ratio * pow(4, $range) - 1.0)}]
+        set worst ""
+        foreach bank {0 1} {
+            set error [expr {100.0 * ($slope($range,$bank) / $slope(0,$bank) * pow(4, $range) - 1.0)}]
+            if {$worst eq "" || abs($error) > abs($worst)} {
+                set worst $error
+            }
+        }
+        lappend errors $worst
     }
     return $errors
 }

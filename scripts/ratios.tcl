@@ -1,4 +1,4 @@
-# Gain ratio errors of ranges 1 to 3; rows: range charge_pc drop_v
+# Gain ratio errors of ranges 1 to 3, worse bank; rows: range bank charge_pc drop_v
 source [file join [file dirname [info script]] measure.tcl]
 
 if {[llength $argv] != 1} {
@@ -6,7 +6,7 @@ if {[llength $argv] != 1} {
     exit 2
 }
 if {[catch {
-    set errors [measure::ratio_errors [measure::read_table [lindex $argv 0] 3]]
+    set errors [measure::ratio_errors [measure::read_table [lindex $argv 0] 4]]
 } message]} {
     puts stderr "ratios: $message"
     exit 1

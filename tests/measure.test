@@ -52,62 +52,118 @@ test line-9 {script fails on a short row} -body {
 } -match glob -result {1 *expected 2 columns*}
 
 # gain ratios
-proc nominal_rows {scale} {
-    # scale: per-range gain factors applied to the nominal slopes
+proc bank_rows {scale {offset 0.0}} {
+    # scale: a gain factor for each range and bank, as {range bank factor}
+    # triples; offset: added to every drop of bank 1
+    set factor [dict create]
+    foreach {range bank value} $scale {
+        dict set factor "$range $bank" $value
+    }
     set rows {}
-    foreach range {0 1 2 3} factor $scale {
-        set slope [expr {0.5 * pow(0.25, $range) * 0.9375 * $factor}]
-        foreach charge {0.2 0.8} {
-            lappend rows [list $range [expr {$charge * pow(4, $range)}] [expr {0.15 + $slope * $charge * pow(4, $range)}]]
+    foreach range {0 1 2 3} {
+        foreach charge {0.2 0.48 0.76} {
+            foreach bank {1 0} {
+                set gain 1.0
+                if {[dict exists $factor "$range $bank"]} {
+                    set gain [dict get $factor "$range $bank"]
+                }
+                set slope [expr {0.5 * pow(0.25, $range) * $gain / 1.23}]
+                set q [expr {$charge * pow(4, $range)}]
+                set drop [expr {0.15 + $slope * $q + ($bank == 1 ? $offset : 0.0)}]
+                lappend rows [list $range $bank $q $drop]
+            }
         }
     }
     return $rows
 }
 
+proc percent {errors {digits 4}} {
+    lmap error $errors {format %.${digits}f $error}
+}
+
 test ratio-1 {nominal shares give no error} {
-    lmap error [measure::ratio_errors [nominal_rows {1 1 1 1}]] {format %.4f $error}
+    percent [measure::ratio_errors [bank_rows {}]]
 } {0.0000 0.0000 0.0000}
 
-test ratio-2 {a range 3 per cent high is plus three, others untouched} {
-    lmap error [measure::ratio_errors [nominal_rows {1 1 1.03 1}]] {format %.4f $error}
+test ratio-2 {range 2 three per cent high on both banks is plus three, others untouched} {
+    percent [measure::ratio_errors [bank_rows {2 0 1.03 2 1 1.03}]]
 } {0.0000 3.0000 0.0000}
 
 test ratio-3 {a low range-0 gain moves every ratio up} {
-    lmap error [measure::ratio_errors [nominal_rows {0.98 1 1 1}]] {format %.3f $error}
+    percent [measure::ratio_errors [bank_rows {0 0 0.98 0 1 0.98}]] 3
 } {2.041 2.041 2.041}
 
 test ratio-4 {a factor of two in range 1 reads as one hundred per cent} {
-    format %.1f [lindex [measure::ratio_errors [nominal_rows {1 2 1 1}]] 0]
+    format %.1f [lindex [measure::ratio_errors [bank_rows {1 0 2 1 1 2}]] 0]
 } 100.0
 
 test ratio-5 {a swapped range reads far off} {
-    set rows [nominal_rows {1 1 1 1}]
-    # label range 2's points as range 3 and the reverse
-    set swapped [lmap row $rows {
-        lassign $row range charge drop
-        list [dict get {0 0 1 1 2 3 3 2} $range] $charge $drop
+    set swapped [lmap row [bank_rows {}] {
+        lassign $row range bank charge drop
+        list [dict get {0 0 1 1 2 3 3 2} $range] $bank $charge $drop
     }]
-    lmap error [measure::ratio_errors $swapped] {format %.0f $error}
+    percent [measure::ratio_errors $swapped] 0
 } {0 -75 300}
 
-test ratio-6 {a range with one point is refused} -body {
-    measure::ratio_errors [lrange [nominal_rows {1 1 1 1}] 0 end-1]
-} -returnCodes error -match glob -result {*two points*}
+test ratio-6 {an offset between the banks does not enter the slopes} {
+    percent [measure::ratio_errors [bank_rows {} 0.02]]
+} {0.0000 0.0000 0.0000}
 
-test ratio-7 {a range outside 0 to 3 is refused} -body {
-    measure::ratio_errors [concat [nominal_rows {1 1 1 1}] {{4 1 0.2}}]
-} -returnCodes error -match glob -result {*not 0 to 3*}
+test ratio-7 {the worse bank wins whichever bank it is} {
+    list [percent [measure::ratio_errors [bank_rows {1 0 1.02 1 1 0.97}]] 2] \
+         [percent [measure::ratio_errors [bank_rows {1 0 0.97 1 1 1.02}]] 2] \
+         [percent [measure::ratio_errors [bank_rows {3 0 1.03 3 1 0.98}]] 2] \
+         [percent [measure::ratio_errors [bank_rows {3 0 0.98 3 1 1.03}]] 2]
+} {{-3.00 0.00 0.00} {-3.00 0.00 0.00} {0.00 0.00 3.00} {0.00 0.00 3.00}}
 
-test ratio-8 {script prints three figures} {
-    set text [join [lmap row [nominal_rows {1 1.01 1 0.99}] {join $row " "}] \n]
-    run_script ratios $text
-} {0 {ratio1_error_pct = 1.0000
-ratio2_error_pct = 0.0000
-ratio3_error_pct = -1.0000}}
+test ratio-8 {a range-0 gain error on one bank only is seen on that bank} {
+    percent [measure::ratio_errors [bank_rows {0 1 1.05}]] 3
+} {-4.762 -4.762 -4.762}
 
-test ratio-9 {script fails on an empty file} -body {
+test ratio-9 {a drop read with the wrong sign reads as minus two hundred per cent} {
+    set flipped [lmap row [bank_rows {}] {
+        lassign $row range bank charge drop
+        if {$range == 1 && $bank == 0} {
+            set drop [expr {0.3 - $drop}]
+        }
+        list $range $bank $charge $drop
+    }]
+    percent [measure::ratio_errors $flipped] 0
+} {-200 0 0}
+
+test ratio-10 {two charges on a bank are refused} -body {
+    measure::ratio_errors [lrange [bank_rows {}] 0 end-1]
+} -returnCodes error -match glob -result {*range 3 on bank 0 needs three charges, got 2*}
+
+test ratio-11 {a missing bank is refused} -body {
+    measure::ratio_errors [lmap row [bank_rows {}] {
+        if {[lindex $row 1] == 1} continue
+        set row
+    }]
+} -returnCodes error -match glob -result {*no points for range 0 on bank 1*}
+
+test ratio-12 {a range outside 0 to 3 or a third bank is refused} -body {
+    list [catch {measure::ratio_errors [concat [bank_rows {}] {{4 0 1 0.2}}]} m1] $m1 \
+         [catch {measure::ratio_errors [concat [bank_rows {}] {{1 2 1 0.2}}]} m2] $m2
+} -result {1 {range '4' is not 0 to 3} 1 {bank '2' is not 0 or 1}}
+
+test ratio-13 {script reads a gain bench table and prints the worse bank} {
+    exec tclsh [file join $scripts ratios.tcl] [file join $cases gain_two_banks.dat]
+} {ratio1_error_pct = -2.0000
+ratio2_error_pct = 1.5000
+ratio3_error_pct = -3.0000}
+
+test ratio-14 {script fails on an empty file} -body {
     run_script ratios "# nothing\n"
 } -match glob -result {1 *no data*}
+
+test ratio-15 {script fails on a three-column table} -body {
+    run_script ratios "0 0.2 0.24\n0 0.5 0.36\n"
+} -match glob -result {1 *expected 4 columns*}
+
+test ratio-16 {script fails on a garbled drop} -body {
+    run_script ratios "0 0 0.2 0.24\n0 0 0.5 x0.36\n"
+} -match glob -result {1 *not a number*}
 
 # window classification
 test window-1 {nominal drops by range} {

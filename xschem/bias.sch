@@ -82,25 +82,13 @@ C {devices/lab_pin.sym} 2980 0 0 0 {name=l104 lab=iref}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l105 lab=nb}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l106 lab=vss}
 T {clamp: holds iref one Vgs above nb while vdd is still low, off once the follower runs} 2940 45 0 0 0.2 0.2 {}
-T {standing sink on in and its injection reference} 0 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mstand L=2 W=1024 nf=128 mult=1 ad=148.48 as=150.8 pd=1061.12 ps=1077.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {standing sink on in} 0 170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mstand L=2 W=16 nf=2 mult=64 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=in}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=nb}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {512 uA in 128 fingers of 8 um, 4 uA a splitter unit, so a unit's charge settles in about 2 ns after a pulse} -60 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=Mjf L=2 W=72 nf=40 mult=1 ad=10.44 as=10.962 pd=83.6 ps=87.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l21 lab=pinj}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l22 lab=nb}
-C {devices/lab_pin.sym} 320 290 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l24 lab=vss}
-T {injection reference on the same nb line as the standing sink} 240 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=Mjd L=1 W=52.4 nf=40 mult=1 ad=7.598 as=7.9779 pd=64 ps=67.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l25 lab=pinj}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=pinj}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 620 260 0 1 {name=l28 lab=vdd}
-T {injection diode, 0.9 uA a finger at L=1} 540 305 0 0 0.2 0.2 {}
+T {512 uA in 64 copies of the 8 uA pair that the injection reference copies, 4 uA a splitter unit} -60 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cpinj model=cap_mim_m3_1 W=20 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l30 lab=pinj}

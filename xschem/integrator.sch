@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {bank A} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=Ca model=cap_mim_m3_1 W=20 L=21.7 MF=1 spiceprefix=X}
-T {0.87 pF MIM: with the 64 slice drains, the reset switch and the wire the held node is about 1.07 pF} 110 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=Ca model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {1.000 pF at tt: 2.00 fF/um2 and 0.19 fF/um of perimeter on 22.175 um after the kit's 0.025 um edge loss} 110 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=la1 lab=hold_a}
 C {devices/lab_pin.sym} 100 30 0 1 {name=la2 lab=vss}
 C {devices/capa.sym} 0 0 0 0 {name=Cwa value=30f footprint=1206 device="wire load"}
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 680 100 0 0 {name=la16 lab=rst_a_n}
 C {devices/lab_pin.sym} 720 130 0 1 {name=la17 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 1 {name=la18 lab=vss}
 T {bank B} 0 280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cb model=cap_mim_m3_1 W=20 L=21.7 MF=1 spiceprefix=X}
-T {0.87 pF MIM: with the 64 slice drains, the reset switch and the wire the held node is about 1.07 pF} 110 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cb model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+T {1.000 pF at tt: 2.00 fF/um2 and 0.19 fF/um of perimeter on 22.175 um after the kit's 0.025 um edge loss} 110 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 370 0 1 {name=lb1 lab=hold_b}
 C {devices/lab_pin.sym} 100 430 0 1 {name=lb2 lab=vss}
 C {devices/capa.sym} 0 400 0 0 {name=Cwb value=30f footprint=1206 device="wire load"}
