@@ -38,35 +38,39 @@ xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 + iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf vdd vss frontend
 
 .control
-save hold_a0 hold_a1 hold_a2 hold_a3
-save hold_b0 hold_b1 hold_b2 hold_b3
-save xfe.in xfe.r0 xfe.r1 xfe.r2
-save xfe.r3 xfe.xst.xref xfe.xst.xhold xfe.xst.pqa
-save xfe.xst.pqb xfe.xst.pqon @m.xfe.xb.xmstand.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmca0.msky130_fd_pr__nfet_01v8[id]
-save @m.xfe.xst.xmcb0.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmca1.msky130_fd_pr__nfet_01v8[id]
-save @m.xfe.xst.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmca2.msky130_fd_pr__nfet_01v8[id]
-save @m.xfe.xst.xmcb2.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmca3.msky130_fd_pr__nfet_01v8[id]
-save @m.xfe.xst.xmcb3.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[id]
-save @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[vds]
-save @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[id]
-save @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vds]
-save @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[id]
-save @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vdsat] @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vdsat]
+save xfe.vref hold_a0 hold_a1 hold_a2
+save hold_a3 hold_b0 hold_b1 hold_b2
+save hold_b3 xfe.in xfe.r0 xfe.r1
+save xfe.r2 xfe.r3 xfe.xst.xref xfe.xst.xhold
+save xfe.xst.pqa xfe.xst.pqb xfe.xst.pqon @m.xfe.xb.xmstand.msky130_fd_pr__nfet_01v8[id]
+save @m.xfe.xst.xmca0.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmcb0.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb0.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xfe.xst.xmca1.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmcb1.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb1.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xfe.xst.xmca2.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmcb2.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xfe.xst.xmca3.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmcb3.msky130_fd_pr__nfet_01v8[id] @m.xfe.xst.xmqa3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfe.xst.xmqb3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh0.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[id]
+save @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh1.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[vds]
+save @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjh3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[id]
+save @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vds]
+save @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vds]
+save @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vdsat] @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vdsat] @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vds]
+save @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vdsat]
 tran 50p 690n
 
-* bias check at rest, before window 0: the injection references sit at the
-* level of in and the bank-B cascode line (bank B steered from t = 0) at its on level
+* Operating point at rest, before window 0: in regulated near vref (the loop
+* keeps an offset of up to about 35 mV over the corners), the injection references
+* at the level of in, and the bank-B cascode line at its on level, since bank B
+* is the one steered from t = 0.
 meas tran vin avg v(xfe.in) from=5n to=14n
+meas tran vloop avg v(xfe.vref) from=5n to=14n
 meas tran vref avg v(xfe.xst.xref) from=5n to=14n
 meas tran vhold avg v(xfe.xst.xhold) from=5n to=14n
 meas tran vqb avg v(xfe.xst.pqb) from=5n to=14n
 meas tran vqon avg v(xfe.xst.pqon) from=5n to=14n
-let bias_ok = (abs(vref - vin) lt 0.01) and (abs(vhold - vin) lt 0.01) and (abs(vqb - vqon) lt 0.02)
+let bias_ok = (abs(vin - vloop) lt 0.05) and (abs(vref - vin) lt 0.01) and (abs(vhold - vin) lt 0.01) and (abs(vqb - vqon) lt 0.02)
 if bias_ok = 0
-  echo "gain: injection bias not at its operating point, no margins printed"
+  echo "gain: input loop or injection bias not at its operating point, no margins printed"
 end
 
 * slopes: each window read on its own range while held, 10 ns after it ends

@@ -16,12 +16,12 @@ C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=dref}
 C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p10 lab=vss}
 T {reference and fixed part} 0 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref L=4 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref L=4 W=77 nf=7 mult=1 ad=12.76 as=12.76 pd=90.32 ps=90.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=dref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=dref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {10 uA diode, 100 nA a um; weak inversion keeps Vdsat near 0.1 V} -60 45 0 0 0.2 0.2 {}
+T {10 uA diode, 130 nA a um, so mid code gives 16.6 uA: a held node is about 1.23 pF, and the clamps and the injection take a few per cent at rest; weak inversion keeps Vdsat near 0.1 V} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mfix L=4 W=96 nf=8 mult=1 ad=13.92 as=17.4 pd=98.32 ps=122.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=in}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=dref}
