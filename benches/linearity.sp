@@ -4,19 +4,20 @@ Homrex front end: range-0 linearity over twelve charges on both banks
 .param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
 .include $ROOT/benches/frontend_sources.inc
 
-* anode: photomultiplier sink with 10 pF; window 0 only settles the start
+* anode: photomultiplier sink with 10 pF; windows 0 to 3 only settle the start,
+* since the injection references take about 100 ns to settle from the dc state
 ianode anode 0 pwl(0 0
-+ 70n 0 72n 8e-06 80n 8e-06 82n 0
-+ 95n 0 97n 1.6e-05 105n 1.6e-05 107n 0
-+ 120n 0 122n 2.4e-05 130n 2.4e-05 132n 0
-+ 145n 0 147n 3.2e-05 155n 3.2e-05 157n 0
-+ 170n 0 172n 4e-05 180n 4e-05 182n 0
-+ 195n 0 197n 4.8e-05 205n 4.8e-05 207n 0
-+ 220n 0 222n 5.6e-05 230n 5.6e-05 232n 0
-+ 245n 0 247n 6.4e-05 255n 6.4e-05 257n 0
-+ 270n 0 272n 7.2e-05 280n 7.2e-05 282n 0
-+ 295n 0 297n 8e-05 305n 8e-05 307n 0
-+ 320n 0 322n 8.8e-05 330n 8.8e-05 332n 0)
++ 145n 0 147n 8e-06 155n 8e-06 157n 0
++ 170n 0 172n 1.6e-05 180n 1.6e-05 182n 0
++ 195n 0 197n 2.4e-05 205n 2.4e-05 207n 0
++ 220n 0 222n 3.2e-05 230n 3.2e-05 232n 0
++ 245n 0 247n 4e-05 255n 4e-05 257n 0
++ 270n 0 272n 4.8e-05 280n 4.8e-05 282n 0
++ 295n 0 297n 5.6e-05 305n 5.6e-05 307n 0
++ 320n 0 322n 6.4e-05 330n 6.4e-05 332n 0
++ 345n 0 347n 7.2e-05 355n 7.2e-05 357n 0
++ 370n 0 372n 8e-05 380n 8e-05 382n 0
++ 395n 0 397n 8.8e-05 405n 8.8e-05 407n 0)
 
 xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 + steer_a steer_b rst_a_n rst_b_n gate_on half code0 code1 code2 code3 code4 code5
@@ -24,42 +25,42 @@ xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 
 .control
 save hold_a0 hold_b0
-tran 20p 352n
+tran 20p 427n
 echo "# charge_pc drop_v" > linearity.dat
-meas tran h1 find v(hold_b0) at=75n
+meas tran h1 find v(hold_a0) at=150n
 let d1 = 1.35 - h1
 echo "0 $&d1" >> linearity.dat
-meas tran h2 find v(hold_a0) at=100n
+meas tran h2 find v(hold_b0) at=175n
 let d2 = 1.35 - h2
 echo "0.08 $&d2" >> linearity.dat
-meas tran h3 find v(hold_b0) at=125n
+meas tran h3 find v(hold_a0) at=200n
 let d3 = 1.35 - h3
 echo "0.16 $&d3" >> linearity.dat
-meas tran h4 find v(hold_a0) at=150n
+meas tran h4 find v(hold_b0) at=225n
 let d4 = 1.35 - h4
 echo "0.24 $&d4" >> linearity.dat
-meas tran h5 find v(hold_b0) at=175n
+meas tran h5 find v(hold_a0) at=250n
 let d5 = 1.35 - h5
 echo "0.32 $&d5" >> linearity.dat
-meas tran h6 find v(hold_a0) at=200n
+meas tran h6 find v(hold_b0) at=275n
 let d6 = 1.35 - h6
 echo "0.4 $&d6" >> linearity.dat
-meas tran h7 find v(hold_b0) at=225n
+meas tran h7 find v(hold_a0) at=300n
 let d7 = 1.35 - h7
 echo "0.48 $&d7" >> linearity.dat
-meas tran h8 find v(hold_a0) at=250n
+meas tran h8 find v(hold_b0) at=325n
 let d8 = 1.35 - h8
 echo "0.56 $&d8" >> linearity.dat
-meas tran h9 find v(hold_b0) at=275n
+meas tran h9 find v(hold_a0) at=350n
 let d9 = 1.35 - h9
 echo "0.64 $&d9" >> linearity.dat
-meas tran h10 find v(hold_a0) at=300n
+meas tran h10 find v(hold_b0) at=375n
 let d10 = 1.35 - h10
 echo "0.72 $&d10" >> linearity.dat
-meas tran h11 find v(hold_b0) at=325n
+meas tran h11 find v(hold_a0) at=400n
 let d11 = 1.35 - h11
 echo "0.8 $&d11" >> linearity.dat
-meas tran h12 find v(hold_a0) at=350n
+meas tran h12 find v(hold_b0) at=425n
 let d12 = 1.35 - h12
 echo "0.88 $&d12" >> linearity.dat
 .endc
