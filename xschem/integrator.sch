@@ -6,7 +6,7 @@ S {}
 E {}
 T {bank A} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=Ca model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-T {1.000 pF at tt: 2.00 fF/um2 and 0.19 fF/um of perimeter on 22.175 um after the kit's 0.025 um edge loss} 110 40 0 0 0.2 0.2 {}
+T {1.000 pF at tt (2.00 fF/um2 and 0.19 fF/um of edge on 22.175 um sides)} 110 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=la1 lab=hold_a}
 C {devices/lab_pin.sym} 100 30 0 1 {name=la2 lab=vss}
 C {devices/capa.sym} 0 0 0 0 {name=Cwa value=30f footprint=1206 device="wire load"}
@@ -14,7 +14,7 @@ T {estimated wire load of the held node} -100 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=law lab=hold_a}
 C {devices/lab_pin.sym} 0 30 0 1 {name=lax lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mrsta L=0.15 W=12 nf=6 mult=1 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reset switch, about 300 ohm: holds the fresh cap at vreset while the range node is restored at the start of the window} 240 60 0 0 0.2 0.2 {}
+T {reset switch, about 300 ohm, settles a cap from the bottom of range to vreset within the 10 ns of reset} 240 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=la3 lab=vreset}
 C {devices/lab_pin.sym} 280 0 0 0 {name=la4 lab=rst_a_n}
 C {devices/lab_pin.sym} 320 30 0 1 {name=la5 lab=hold_a}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 720 130 0 1 {name=la17 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 1 {name=la18 lab=vss}
 T {bank B} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Cb model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-T {1.000 pF at tt: 2.00 fF/um2 and 0.19 fF/um of perimeter on 22.175 um after the kit's 0.025 um edge loss} 110 440 0 0 0.2 0.2 {}
+T {1.000 pF at tt (2.00 fF/um2 and 0.19 fF/um of edge on 22.175 um sides)} 110 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 370 0 1 {name=lb1 lab=hold_b}
 C {devices/lab_pin.sym} 100 430 0 1 {name=lb2 lab=vss}
 C {devices/capa.sym} 0 400 0 0 {name=Cwb value=30f footprint=1206 device="wire load"}
@@ -46,7 +46,7 @@ T {estimated wire load of the held node} -100 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 370 0 1 {name=lbw lab=hold_b}
 C {devices/lab_pin.sym} 0 430 0 1 {name=lbx lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=Mrstb L=0.15 W=12 nf=6 mult=1 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reset switch, about 300 ohm: holds the fresh cap at vreset while the range node is restored at the start of the window} 240 460 0 0 0.2 0.2 {}
+T {reset switch, about 300 ohm, settles a cap from the bottom of range to vreset within the 10 ns of reset} 240 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 1 {name=lb3 lab=vreset}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lb4 lab=rst_b_n}
 C {devices/lab_pin.sym} 320 430 0 1 {name=lb5 lab=hold_b}
