@@ -42,6 +42,7 @@ so the bench prints no figure there.
 
 Random mismatch is a different matter. The references are 32 and 64 um2
 against 2048 um2 of sink, and their offset scales with the standing current
-just as the tracking error does, so one sigma of the reference mismatch is
-still tens of per cent of the pedestal. Calibration trims that on every range
-at once, as far as the DAC reaches.
+just as the tracking error does. Over 30 mismatch samples at tt the same
+figure has a sigma of 51% of the pedestal current (from -95% to +118%), twice
+the DAC's reach, so many samples would calibrate to a wrong pedestal. The
+gain ratios do not see it, since they are slopes.
