@@ -40,6 +40,19 @@ xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 + iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf clk flag_a0 flag_a1 flag_a2 flag_b0 flag_b1 flag_b2
 + vdd vss frontend
 
+* Saturation probes: a unit outside the chip copies the gate, source and
+* drain voltages of a range-0, range-1 and range-2 unit, so it carries a
+* unit's current and its Vdsat can be read whether the array is drawn or not.
+* Its gate is a real unit gate on gl; source and drain come from followers.
+.subckt unit_probe g s d
+esrc sp 0 s 0 1
+edrn dp 0 d 0 1
+xu dp g sp 0 sky130_fd_pr__nfet_01v8 L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+.ends
+xprobe0 xfe.gl xfe.in xfe.r0 unit_probe
+xprobe1 xfe.gl xfe.in xfe.r1 unit_probe
+xprobe2 xfe.gl xfe.in xfe.r2 unit_probe
+
 .control
 save xfe.vref hold_a0 hold_a1 hold_a2
 save hold_a3 hold_b0 hold_b1 hold_b2
@@ -56,9 +69,9 @@ save @m.xfe.xst.xmjh2.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjh3.msky130_f
 save @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr0.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[id]
 save @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr1.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vds]
 save @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjr3.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vds]
-save @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vdsat] @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vds] @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vdsat] @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vds]
-save @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vds] @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vds]
+save @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vds] @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vdsat]
 tran 50p 740n
 
 * Operating point at rest, before window 0: in regulated near vref (the loop
@@ -270,11 +283,11 @@ let hr3 = v(xfe.r3) - v(xfe.in)
 meas tran hmin3 min hr3 from=715n to=740n
 let r3_headroom_mv = 1000 * hmin3
 echo "r3_headroom_mv = $&r3_headroom_mv"
-let s_u0 = @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xsp.xmu0.msky130_fd_pr__nfet_01v8[vdsat]
+let s_u0 = @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran sm_u0 min s_u0 from=715n to=740n
-let s_u1 = @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xsp.xmu1.msky130_fd_pr__nfet_01v8[vdsat]
+let s_u1 = @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran sm_u1 min s_u1 from=715n to=740n
-let s_u2 = @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vds] - @m.xfe.xsp.xmu2.msky130_fd_pr__nfet_01v8[vdsat]
+let s_u2 = @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran sm_u2 min s_u2 from=715n to=740n
 let unit_margins = vector(3)
 let unit_margins[0] = sm_u0
