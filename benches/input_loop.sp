@@ -1,12 +1,12 @@
-Homrex front end: input loop gain at six operating points, and recovery of in after a pulse
+Homrex front end: input loop operating point, loop gain at each current and in calibration, recovery of in, anode park
 
 * for the loop gain A is steered with its reset held, so the dc point stays put;
-* the transient alternates the banks as the drivers do
+* the transients alternate the banks as the drivers do
 .param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
 .include $ROOT/benches/frontend_sources.inc
 
-* anode: 10 pF, operating current for the loop gain, 0.96 pC and 77 pC pulses in the transient
-ian anode 0 dc 0 pwl(0 0 70n 0 72n 96u 80n 96u 82n 0 120n 0 122n 7.7m 130n 7.7m 132n 0)
+* anode: 10 pF in the shared sources, dc current for the loop gain, pulses set in the transients
+ian anode 0 dc 0 pwl(0 0 200n 0)
 
 * front end with the sense input brought out: a large L and C break the loop for ac only
 xis anode in sense gl gate_on vref vcas pbs nb vdd vss input_stage
@@ -24,52 +24,125 @@ cbreak sense inj 1e3
 vinj inj 0 dc 0 ac 1
 
 .control
-save in sense gl
 let vsupply = @vsup[dc]
-* anode currents that bring in 12.8, 32, 128, 512 and 2048 uA with the 12.8 uA pedestal
-foreach ia 0 19.2e-6 115.2e-6 499.2e-6 2.0352e-3
-  alter ian dc = $ia
-  ac dec 20 1e5 1e10
-  let tloop = -v(in)/v(sense)
-  let mag = db(tloop)
-  let ph = 180/pi*cph(tloop)
-  meas ac fc when mag=0 fall=1
-  meas ac pc find ph when mag=0 fall=1
-  let phase_margin_deg = 180 + pc
-  let crossover_mhz = fc / 1e6
-  echo "loop at anode $ia A"
-  echo "phase_margin_deg = $&phase_margin_deg"
-  echo "crossover_mhz = $&crossover_mhz"
+
+* operating point first: no margin is printed for a loop that is not at its level.
+* in must rest within rest_limit of vref, and every loop device must have
+* sat_margin of drain voltage beyond its vdsat at rest, at every current and in calibration.
+let rest_limit_mv = 5
+let sat_margin = 0.02
+set loopdevs = ( xmfs.msky130_fd_pr__pfet_01v8 xmfr.msky130_fd_pr__pfet_01v8 xmfsi.msky130_fd_pr__pfet_01v8 xmfri.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__nfet_01v8_lvt xmp2.msky130_fd_pr__nfet_01v8_lvt xmt1.msky130_fd_pr__nfet_01v8 xmt2.msky130_fd_pr__nfet_01v8 xms1.msky130_fd_pr__pfet_01v8 xms2.msky130_fd_pr__pfet_01v8 xmk1.msky130_fd_pr__pfet_01v8 xmk2.msky130_fd_pr__pfet_01v8 xmnc1.msky130_fd_pr__nfet_01v8 xmnc2.msky130_fd_pr__nfet_01v8 xmn1.msky130_fd_pr__nfet_01v8 xmn2.msky130_fd_pr__nfet_01v8 xmup.msky130_fd_pr__nfet_03v3_nvt xmls.msky130_fd_pr__nfet_03v3_nvt xmdp.msky130_fd_pr__pfet_01v8_lvt xmch.msky130_fd_pr__nfet_01v8 xmdown.msky130_fd_pr__pfet_01v8_lvt )
+* anode currents that bring 12.8 uA, 32 uA, 128 uA, 512 uA and 2.05 mA with the 12.8 uA pedestal, then the 7.7 mA peak
+set currents = ( 0 19.2e-6 115.2e-6 499.2e-6 2.0352e-3 7.7e-3 )
+* -1 stands for calibration: anode gated off, the 10 pF MIM on in
+let nunsat = 0
+let ndev = 0
+
+op
+let err = 1e3 * (v(in) - v(vref))
+set in_err = "$&err"
+let supply = 1e6 * (@m.xis.xmfsi.msky130_fd_pr__pfet_01v8[id] + @m.xis.xmfri.msky130_fd_pr__pfet_01v8[id] + @m.xis.xms1.msky130_fd_pr__pfet_01v8[id] + @m.xis.xms2.msky130_fd_pr__pfet_01v8[id] + @m.xis.xmup.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xis.xmls.msky130_fd_pr__nfet_03v3_nvt[id])
+set loop_supply = "$&supply"
+destroy all
+
+foreach mode $currents -1
+  if $mode < 0
+    alter ian dc = 0
+    alter vgo dc = 0
+  else
+    alter ian dc = $mode
+    alter vgo dc = $&vsupply
+  end
+  op
+  foreach dev $loopdevs
+    let vds = abs(@m.xis.{$dev}[vds])
+    let vdsat = abs(@m.xis.{$dev}[vdsat])
+    let ndev = ndev + 1
+    if vds < vdsat + sat_margin
+      let nunsat = nunsat + 1
+      echo "out of saturation at $mode: $dev vds $&vds vdsat $&vdsat"
+    end
+  end
+  echo "operating point $mode: in $&v(in) V against vref $&v(vref) V, gl $&v(gl) V"
   destroy all
 end
 
-* calibration: anode gated off, the 10 pF MIM on in
-alter ian dc = 0
-alter vgo dc = 0
-ac dec 20 1e5 1e10
-let tloop = -v(in)/v(sense)
-let mag = db(tloop)
-let ph = 180/pi*cph(tloop)
-meas ac fc when mag=0 fall=1
-meas ac pc find ph when mag=0 fall=1
-let phase_margin_deg = 180 + pc
-let crossover_mhz = fc / 1e6
-echo "loop in calibration"
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "crossover_mhz = $&crossover_mhz"
-destroy all
+let in_rest_error_mv = $in_err
+let loop_supply_ua = $loop_supply
+echo "in_rest_error_mv = $&in_rest_error_mv"
+echo "loop_devices_unsaturated = $&nunsat"
+echo "loop_devices_checked = $&ndev"
+echo "loop_supply_ua = $&loop_supply_ua"
 
-* transient with the loop closed: 0.96 pC in the window from 65 ns, 77 pC in the one from 115 ns
-alter vgo dc = $&vsupply
-alter lbreak = 1e-12
-alter cbreak = 1e-18
-tran 20p 145n
-meas tran in_rest find v(in) at=64n
-meas tran in_small find v(in) at=90n
-meas tran in_large find v(in) at=140n
-let in_recovery_uv = 1e6 * (in_small - in_rest)
-echo "in_recovery_uv = $&in_recovery_uv"
-let in_recovery_uv = 1e6 * (in_large - in_rest)
-echo "in_recovery_uv = $&in_recovery_uv"
+if (abs(in_rest_error_mv) > rest_limit_mv) or (nunsat > 0)
+  echo "input loop not at its operating point: no margin or recovery figure printed"
+else
+  foreach mode $currents -1
+    if $mode < 0
+      alter ian dc = 0
+      alter vgo dc = 0
+    else
+      alter ian dc = $mode
+      alter vgo dc = $&vsupply
+    end
+    ac dec 20 1e5 1e10
+    let tloop = -v(in)/v(sense)
+    let mag = db(tloop)
+    let ph = 180/pi*cph(tloop)
+    meas ac fc when mag=0 fall=1
+    meas ac pc find ph when mag=0 fall=1
+    let phase_margin_deg = 180 + pc
+    let crossover_mhz = fc / 1e6
+    echo "loop at $mode A"
+    echo "phase_margin_deg = $&phase_margin_deg"
+    echo "crossover_mhz = $&crossover_mhz"
+    destroy all
+  end
+
+  * transients with the loop closed
+  alter lbreak = 1e-12
+  alter cbreak = 1e-18
+  alter ian dc = 0
+
+  * 0.96 pC in the window from 65 ns and 77 pC in the one from 115 ns, against the
+  * same run without pulses: the steering edges move in by about 1 mV every window
+  alter vgo dc = $&vsupply
+  alter @ian[pwl] = [ 0 0 70n 0 72n 96u 80n 96u 82n 0 120n 0 122n 7.7m 130n 7.7m 132n 0 ]
+  tran 20p 145n
+  meas tran in_small find v(in) at=90n
+  meas tran in_large find v(in) at=140n
+  set small = "$&in_small"
+  set large = "$&in_large"
+  alter @ian[pwl] = [ 0 0 145n 0 ]
+  tran 20p 145n
+  meas tran in_small_rest find v(in) at=90n
+  meas tran in_large_rest find v(in) at=140n
+  echo "in at the end of the 0.96 pC window"
+  let in_recovery_uv = 1e6 * abs($small - in_small_rest)
+  echo "in_recovery_uv = $&in_recovery_uv"
+  echo "in at the end of the 77 pC window"
+  let in_recovery_uv = 1e6 * abs($large - in_large_rest)
+  echo "in_recovery_uv = $&in_recovery_uv"
+
+  * calibration: 77 pC on the parked anode, against the same run without it
+  alter vgo dc = 0
+  alter @ian[pwl] = [ 0 0 120n 0 122n 7.7m 130n 7.7m 132n 0 ]
+  tran 20p 165n
+  linearize v(in) v(anode)
+  set pulsed = $curplot
+  let anode_low = v(anode) - v(in)
+  meas tran cal_anode_min min anode_low from=118n to=165n
+  set anode_min = "$&cal_anode_min"
+  alter @ian[pwl] = [ 0 0 165n 0 ]
+  tran 20p 165n
+  linearize v(in)
+  set quiet = $curplot
+  let shift = abs({$pulsed}.v(in) - {$quiet}.v(in))
+  meas tran cal_shift_max max shift from=118n to=165n
+  let cal_anode_low_mv = 1e3 * $anode_min
+  let cal_in_shift_uv = 1e6 * cal_shift_max
+  echo "cal_anode_low_mv = $&cal_anode_low_mv"
+  echo "cal_in_shift_uv = $&cal_in_shift_uv"
+end
 .endc
 .end
