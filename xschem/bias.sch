@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 1480 520 0 0 {name=l52 lab=pb}
 C {devices/lab_pin.sym} 1520 490 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l54 lab=vdd}
 T {40 uA, so vref settles in about 30 ns} 1440 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mo6 L=2 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mo6 L=2 W=40 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l55 lab=vcas}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l56 lab=nb}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l58 lab=vss}
-T {10 uA through Rcas and the Mcas diode} -60 825 0 0 0.2 0.2 {}
+T {20 uA through Rcas and the Mcas diode, so vcas settles within about 40 ns of the supply ramp} -60 825 0 0 0.2 0.2 {}
 T {levels} 0 950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=Rvref W=0.69 L=11.65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l59 lab=vref}
@@ -158,21 +158,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1040 0 0 {name=Cvref model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 300 1010 0 1 {name=l62 lab=vref}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l63 lab=vss}
 T {5 pF: kT/C noise does not depend on the resistor} 240 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=Mcas L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=Mcas L=0.5 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l64 lab=vcr}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l65 lab=vcas}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l66 lab=vcas}
 C {devices/lab_pin.sym} 620 1040 0 1 {name=l67 lab=vdd}
 T {same current density as the input stage's PMOS cascodes, so their sources sit one Rcas drop below vdd} 540 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=Rcas W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=Rcas W=0.69 L=26 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1010 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l69 lab=vcr}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l70 lab=vss}
-T {about 25 kohm: 0.25 V across the fold sources at 10 uA} 840 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1040 0 0 {name=Ccas model=cap_mim_m3_1 W=20 L=50 MF=1 spiceprefix=X}
+T {about 12.5 kohm: 0.25 V across the fold sources at 20 uA} 840 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1040 0 0 {name=Ccas model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1010 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l72 lab=vcas}
-T {2 pF to vdd, since vcas is referred to vdd} 1140 1085 0 0 0.2 0.2 {}
+T {1 pF to vdd, since vcas is referred to vdd} 1140 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 1040 0 0 {name=Rpre1 W=0.69 L=107.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 1010 0 1 {name=l73 lab=vreset}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l74 lab=vpre}

@@ -156,46 +156,46 @@ C {devices/lab_pin.sym} 280 1040 0 0 {name=l87 lab=vcas}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l88 lab=go}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l89 lab=vdd}
 T {cascode on vcas} 240 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=Rn W=0.69 L=4.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1040 0 0 {name=Rn W=0.69 L=6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1010 0 1 {name=l90 lab=o1a}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l91 lab=o1}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l92 lab=vss}
-T {about 2.2 kohm: 0.2 V across Mn1 and Mn2 in the wide-swing mirror} 540 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=Mnc1 L=0.5 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 2.7 kohm: at least 0.2 V across Mn1 and Mn2 in the wide-swing mirror} 540 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=Mnc1 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1010 0 1 {name=l93 lab=o1}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l94 lab=o1a}
 C {devices/lab_pin.sym} 920 1070 0 1 {name=l95 lab=n1}
 C {devices/lab_pin.sym} 920 1040 0 1 {name=l96 lab=vss}
 T {mirror cascode} 840 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=Mnc2 L=0.5 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=Mnc2 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1010 0 1 {name=l97 lab=go}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l98 lab=o1a}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l99 lab=n2}
 C {devices/lab_pin.sym} 1220 1040 0 1 {name=l100 lab=vss}
 T {mirror cascode: Mn2 sees the Vds of Mn1, so the stage has no systematic offset} 1140 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1040 0 0 {name=Mn1 L=0.5 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1040 0 0 {name=Mn1 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1010 0 1 {name=l101 lab=n1}
 C {devices/lab_pin.sym} 1480 1040 0 0 {name=l102 lab=o1}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1520 1040 0 1 {name=l104 lab=vss}
 T {mirror, 80 uA} 1440 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=Mn2 L=0.5 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=Mn2 L=0.5 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1010 0 1 {name=l105 lab=n2}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l106 lab=o1}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1820 1040 0 1 {name=l108 lab=vss}
 T {mirror, 80 uA} 1740 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1040 0 0 {name=Cgo model=cap_mim_m3_1 W=20 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1040 0 0 {name=Cgo model=cap_mim_m3_1 W=20 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l109 lab=go}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=l110 lab=vss}
-T {dominant pole: 2 pF for a 30 MHz crossover} 2040 1085 0 0 0.2 0.2 {}
+T {dominant pole: 1.6 pF for a 36 MHz crossover} 2040 1085 0 0 0.2 0.2 {}
 T {gate-line driver} 0 1210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1300 0 0 {name=Mup L=0.5 W=480 nf=40 mult=1 ad=69.6 as=73.08 pd=491.6 ps=516.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l112 lab=go}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l113 lab=gl}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l114 lab=vss}
-T {native follower pulls gl up, 0.5 uA/um at rest} -60 1345 0 0 0.2 0.2 {}
+T {native follower pulls gl up, 1 uA/um at rest} -60 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=Mdown L=0.35 W=300 nf=24 mult=1 ad=43.5 as=47.125 pd=306.96 ps=332.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1270 0 1 {name=l115 lab=gl}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l116 lab=gop}
@@ -207,19 +207,19 @@ C {devices/lab_pin.sym} 620 1270 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l120 lab=go}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l121 lab=s1}
 C {devices/lab_pin.sym} 620 1300 0 1 {name=l122 lab=vss}
-T {Mup/20 at 20 uA, the density of Mup at 400 uA} 540 1345 0 0 0.2 0.2 {}
+T {Mup/20 at 40 uA, the density of Mup at 800 uA} 540 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1300 0 0 {name=Mdp L=0.35 W=60 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l123 lab=s1}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l124 lab=gop}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l125 lab=gop}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l126 lab=s1}
-T {same Vsg as Mdown: sets the rest current, about 200 uA, in both followers} 840 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mch L=2 W=40 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same Vsg as Mdown: sets the rest current, about 480 uA, in both followers} 840 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mch L=2 W=80 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l127 lab=gop}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l128 lab=nb}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 1 {name=l130 lab=vss}
-T {20 uA chain sink} 1140 1345 0 0 0.2 0.2 {}
+T {40 uA chain sink} 1140 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=Cac model=cap_mim_m3_1 W=20 L=75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1270 0 1 {name=l131 lab=go}
 C {devices/lab_pin.sym} 1500 1330 0 1 {name=l132 lab=gop}

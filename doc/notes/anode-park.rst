@@ -22,6 +22,6 @@ A switch and a small poly resistor from the anode to ground draw about
 7.7 mA then costs about 0.16 V of Vgs. Its gate ``gp`` follows ``gl`` through 10 kohm and is
 held by 5 pF, so the pulse reaches neither ``gl`` nor ``in`` through the
 gate. The ``input_loop`` bench repeats the 77 pC pulse in calibration
-against the same run without it. The anode stays within 77 to 151 mV below
-``in`` over the three corners and temperatures, and ``in`` moves by at most
-0.34 mV.
+against the same run without it. Over the three corners, 0 to 70 C and
+ff_hot at 1.62 V, the anode stays within 77 to 150 mV below ``in``, and
+``in`` moves by at most 0.38 mV.

@@ -30,7 +30,7 @@ a native follower that copies the pull-up at one twentieth of its width and
 the same current density, and by an lvt PMOS diode of the same kind as the
 pull-down. The two followers and the two chain devices form a translinear
 loop of one native and one lvt PMOS each, so the rest current of the
-driver, about 240 uA, tracks within 15% over process, supply and
+driver, about 440 uA, tracks within 15% over process, supply and
 temperature.
 
 The gain stage is a folded cascode. The lvt pair feeds PMOS fold sources,
