@@ -19,9 +19,9 @@ The park device is an 800 um wide nfet_01v8 at minimum length, fed from vdd
 through a 200 um PMOS switch that is on only while the gate switch is off.
 A switch and a small poly resistor from the anode to ground draw about
 0.3 mA through it at rest, so the anode rests about 50 mV above ``in``, and
-7.7 mA then costs about 0.16 V of Vgs. Its gate ``gp`` follows ``gl`` through 10 kohm and is
-held by 5 pF, so the pulse reaches neither ``gl`` nor ``in`` through the
-gate. The ``input_loop`` bench repeats the 77 pC pulse in calibration
-against the same run without it. Over the three corners, 0 to 70 C and
-ff_hot at 1.62 V, the anode stays within 77 to 150 mV below ``in``, and
-``in`` moves by at most 0.38 mV.
+7.7 mA then costs about 0.16 V of Vgs. Its gate ``gp`` follows ``gl``
+through 10 kohm and is held by 5 pF, so the pulse hardly reaches ``gl`` or
+``in`` through the gate. The ``input_loop`` bench repeats the 77 pC pulse in
+calibration against the same run without it. Over the three corners, 0 to
+70 C and ff_hot at 1.62 V, the anode stays within 77 to 150 mV below
+``in``, and ``in`` moves by at most 0.38 mV.
