@@ -5,23 +5,26 @@ Homrex front end: input loop operating point, loop gain at each current and in c
 .param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
 .include $ROOT/benches/frontend_sources.inc
 
+* Gear integration: with trapezoidal steps the transient stalls at the clock
+* source's edges (timestep too small), although nothing here uses the clock.
+.option method=gear
+
 * anode: 10 pF in the shared sources, dc current for the loop gain, pulses set in the transients
 ian anode 0 dc 0 pwl(0 0 200n 0)
 
-* front end with the sense input brought out: a large L and C break the loop for ac only
+* front end with the sense input brought out; a series source between in and sense
+* injects the ac test signal and is a plain wire otherwise
 xis anode in sense gl gate_on vref vcas pbs nb vdd vss input_stage
 xsp in gl r0 r1 r2 r3 dump vss splitter
 xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
-+ steer_a steer_b pbs pinj nb vdd vss steering
++ steer_a steer_b pbs pinj nb vdd vss ncs nbs steering
 xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
 xi1 hold_a1 hold_b1 rst_a_n rst_b_n vreset vdd vss integrator
 xi2 hold_a2 hold_b2 rst_a_n rst_b_n vreset vdd vss integrator
 xi3 hold_a3 hold_b3 rst_a_n rst_b_n vreset vdd vss integrator
 xdac in code0 code1 code2 code3 code4 code5 half dref vdd vss pedestal_dac
-xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pinj pbs nb vref vcas dref vdd vss bias
-lbreak in sense 1e3
-cbreak sense inj 1e3
-vinj inj 0 dc 0 ac 1
+xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pinj pbs nb ncs nbs vref vcas dref vdd vss bias
+vinj sense in dc 0 ac 1
 
 .control
 let vsupply = @vsup[dc]
@@ -100,8 +103,6 @@ else
   end
 
   * transients with the loop closed
-  alter lbreak = 1e-12
-  alter cbreak = 1e-18
   alter ian dc = 0
 
   * 0.96 pC in the window from 65 ns and 77 pC in the one from 115 ns, against the

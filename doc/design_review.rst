@@ -5,7 +5,8 @@ The channel plan was read against the specification before any circuit was
 drawn, looking for cases that break it at the worst corner with real loads.
 Each serious finding below changed the plan and has a bench or run that shows
 the fix working. The minor ones are recorded with the reason for the choice
-made. A second reading of the plan later added cases R17 to R22.
+made. A second reading of the plan later added cases R17 to R22, and a
+review of the channel as first built, with simulation, added R23 to R33.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +179,107 @@ made. A second reading of the plan later added cases R17 to R22.
      - Mux off, precharge and held-bank reset move to about 2 to 3 ns after
        the clock fall, and the clock fall is the ADC's sampling edge.
      - ``channel`` (every window's mantissa is read at the clock fall)
+   * - R23
+     - serious
+     - At ss_cold the input loop did not regulate at any temperature: the
+       pull-down level shifter of the gate-line driver sat on its sink, and
+       the ``input_loop`` bench still printed 113 degrees on that broken
+       operating point.
+     - A folded-cascode lvt gain stage whose output drives gates only, and a
+       push-pull driver whose pull-down gate is shifted by a native copy of
+       the pull-up and an lvt PMOS diode, so the rest current tracks over
+       process and temperature. The bench solves each operating point first
+       and prints no margin unless ``in`` rests within 5 mV of vref and every
+       loop device is saturated by 20 mV. The buffer bench does the same.
+     - ``input_loop`` at every corner and temperature (rows
+       input_loop_rest and input_loop_saturation before the margin),
+       ``buffer_loop`` (rows buffer_follow and buffer_saturation),
+       ``channel`` at ss_cold
+   * - R24
+     - serious
+     - The held nodes differed by range (1.30 pF on range 0, 1.17 pF on
+       range 1) because the kick dummies were not padded and their channel
+       charge followed the held voltage.
+     - Every held cap is a 1 pF cap_mim_m3_1 and every held node carries the
+       same cascode slices, injection fingers, reset switch, overflow
+       detector and lift switch. The kick dummies are gone, because the
+       rising steering kick now lands on the released cap.
+     - ``gain`` (eight held-node capacitances from a charge balance, row
+       hold_cap_spread, at every corner)
+   * - R25
+     - serious
+     - The range-0 injection switch dropped its source out of saturation as
+       the held cap fell, taking about 5% off range 0's slope, and at
+       ss_cold the source started in triode.
+     - Most of the standing current is injected into the range nodes, whose
+       voltage hardly moves; the held-side share flows through L = 4 sources
+       whose lvt cascodes are the bank switches.
+     - ``gain`` (row injection_margin at every corner)
+   * - R26
+     - serious
+     - 2.65 ns of every window integrated nowhere, between the steering edge
+       and the delayed reset release.
+     - The reset phase ends at the clock rise, before the steering edge. An
+       overflowed cap is flagged by a detector and lifted back to vreset in
+       the second half of its window, so its range node is restored before
+       the other bank takes over; the flag counts as an overflow in the range
+       decision.
+     - ``boundary`` (row boundary_charge: pulses across a boundary and from
+       the clock rise, on each bank), ``channel`` (empty window after 77 pC)
+   * - R27
+     - serious
+     - Calibration integrated four windows as one, with one pair of steering
+       edges and one reset release, so the trim could not land on 150 mV.
+     - The drivers flip the steering to bank B for about 0.4 ns at each inner
+       boundary of a trial, so the calibrating cap sees the edges of four
+       windows, without a reset.
+     - ``channel`` (pedestal of every empty window at every corner)
+   * - R28
+     - serious
+     - The standing sink followed ``in`` and the injections did not; a 13%
+       finger offset stood in for the difference at tt only.
+     - The sink and the injection references are copies of one cascoded
+       pair, the references' drains are held at the level of ``in``, and
+       every finger equals its diode.
+     - ``gain`` (row cancel_error at every corner)
+   * - R29
+     - serious
+     - During calibration a 77 pC pulse dragged the parked anode to -0.76 V,
+       the off gate switch conducted and the trial was corrupted.
+     - An 800 um park device, fed from vdd only while gated off, with its
+       gate following the gate line, holds the anode within about 0.15 V of
+       ``in`` for the full 7.7 mA.
+     - ``input_loop`` (calibration transient with 77 pC), ``channel``
+       (77 pC during calibration at every corner)
+   * - R30
+     - serious
+     - At the 77 pC peak the overflowed ranges' nodes came within 23 to
+       66 mV of ``in``, so their units left saturation and range 3 read 24%
+       high.
+     - Clamp line coupled to the gate line, narrower clamps, no clamp on
+       range 3, and the range-node levels redone with the larger units.
+     - ``gain`` (range0..3_headroom and unit_saturation_margin at every
+       corner)
+   * - R31
+     - serious
+     - The gain bench fitted each slope through two charges on different
+       banks, so bank offsets entered the slopes.
+     - Three charges inside each range's window on each bank, slopes and
+       ratios per bank, the worse bank printed.
+     - ``gain`` with 30 samples (gain_ratio_1..3)
+   * - R32
+     - minor
+     - The pending list quoted the mean minus three sigma as ratio 1's mean,
+       and the README gave 1.07 pF for every held node.
+     - Reasons and README rewritten from the last run.
+     - the pending list and README, read at each landing
+   * - R33
+     - serious
+     - One 25 um2 unit spread 1.2 to 1.6% over range 3's currents in the
+       kit's mismatch, which varies voff as well as vth0, so range 3 alone
+       reached 3.6 to 4.8% at three sigma.
+     - Units of 48 um2 at W/L 12 (about 0.8% over range 3's currents), with a
+       standing current of 4 uA a unit so that a unit's own charge still
+       settles within the window after 77 pC.
+     - ``gain`` with 30 samples, ``division`` of the drawn splitter
+

@@ -8,12 +8,15 @@
 * gate switch, input loop and gate-line driver, sensing in directly
 xis anode in in gl gate_on vref vcas pbs nb vdd vss input_stage
 
+* pull-down on in after a large pulse
+xcatch in vref pbs vdd vss in_catch
+
 * 128 units: 64, 16, 4 and 1 to the ranges, 43 to the dump
 xsp in gl r0 r1 r2 r3 dump vss splitter
 
 * tracking gate lines, cascode slices, clamps, dump diode, standing-share injection
 xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
-+ steer_a steer_b pbs pinj nb vdd vss steering
++ steer_a steer_b pbs pinj nb vdd vss ncs nbs steering
 
 * held caps, one cell a range
 xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
@@ -32,6 +35,6 @@ xovb hold_b0 hold_b1 hold_b2 hold_b3 flag_b0 flag_b1 flag_b2 flag_b3 rst_b_n ste
 xdac in code0 code1 code2 code3 code4 code5 half dref vdd vss pedestal_dac
 
 * reference mirrors, standing sink, levels
-xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pinj pbs nb vref vcas dref vdd vss bias
+xb iref vreset vthr vpre ib_cmp0 ib_cmp1 ib_cmp2 ib_buf in pinj pbs nb ncs nbs vref vcas dref vdd vss bias
 
 .ends frontend

@@ -16,6 +16,8 @@ C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=in}
 C {devices/iopin.sym} -400 400 0 0 {name=p10 lab=pinj}
 C {devices/iopin.sym} -400 640 0 0 {name=p16 lab=pbs}
 C {devices/iopin.sym} -400 680 0 0 {name=p17 lab=nb}
+C {devices/iopin.sym} -400 720 0 0 {name=p18 lab=ncs}
+C {devices/iopin.sym} -400 760 0 0 {name=p19 lab=nbs}
 C {devices/iopin.sym} -400 440 0 0 {name=p11 lab=vref}
 C {devices/iopin.sym} -400 480 0 0 {name=p12 lab=vcas}
 C {devices/iopin.sym} -400 520 0 0 {name=p13 lab=dref}
@@ -84,11 +86,11 @@ C {devices/lab_pin.sym} 3020 0 0 1 {name=l106 lab=vss}
 T {clamp: holds iref one Vgs above nb while vdd is still low, off once the follower runs} 2940 45 0 0 0.2 0.2 {}
 T {standing sink on in} 0 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mstand L=2 W=16 nf=2 mult=64 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=in}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=nb}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=sc}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l18 lab=nbs}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {512 uA in 64 copies of the 8 uA pair that the injection reference copies, 4 uA a splitter unit} -60 305 0 0 0.2 0.2 {}
+T {512 uA in 64 copies of the 8 uA pair that the injection references copy, 4 uA a splitter unit; its drain sits under a cascode} -60 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cpinj model=cap_mim_m3_1 W=20 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l30 lab=pinj}
@@ -183,3 +185,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=Cthr model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l83 lab=vthr}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l84 lab=vss}
 T {10 pF} 840 1345 0 0 0.2 0.2 {}
+T {standing-sink cascode: in cannot kick nb through the sink, and the sink no longer follows in} 0 3200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3400 0 0 {name=Mscas L=0.5 W=12 nf=2 mult=64 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {64 fingers of 8 uA, 12 um each for a low Vdsat; the copies in the injection references see the same drain voltage} -60 3450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=lsc1 lab=in}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=lsc2 lab=ncs}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=lsc3 lab=sc}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=lsc4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 3400 0 0 {name=Mncp L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode-line current from pb, as the comparator bias outputs} 200 3450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 3430 0 1 {name=lsc5 lab=ncs}
+C {devices/lab_pin.sym} 240 3400 0 0 {name=lsc6 lab=pb}
+C {devices/lab_pin.sym} 280 3370 0 1 {name=lsc7 lab=vdd}
+C {devices/lab_pin.sym} 280 3400 0 1 {name=lsc8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3400 0 0 {name=Mncd L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long diode sets ncs so the sink pair and its cascode both keep about 40 mV of margin with in at 0.24 V} 460 3450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 3370 0 1 {name=lsc9 lab=ncs}
+C {devices/lab_pin.sym} 500 3400 0 0 {name=lsc10 lab=ncs}
+C {devices/lab_pin.sym} 540 3430 0 1 {name=lsc11 lab=vss}
+C {devices/lab_pin.sym} 540 3400 0 1 {name=lsc12 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 3400 0 0 {name=Cncs model=cap_mim_m3_1 W=20 L=25 MF=1 spiceprefix=X}
+T {1 pF holds the cascode line} 720 3450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 3370 0 1 {name=lsc13 lab=ncs}
+C {devices/lab_pin.sym} 780 3430 0 1 {name=lsc14 lab=vss}
+T {sink gate line: its own follower from iref, so kicks on nb from other mirrors do not move the 512 uA sink} 0 3700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3900 0 0 {name=Mnbsf L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {native follower, a copy of Mnbf} -60 3950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 3870 0 1 {name=lnbs1 lab=vdd}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=lnbs2 lab=iref}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=lnbs3 lab=nbs}
+C {devices/lab_pin.sym} 20 3900 0 1 {name=lnbs4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 3900 0 0 {name=Mnbsd L=2 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {diode load, a copy of Mnbd: nbs sits at the level of nb} 200 3950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 3870 0 1 {name=lnbs5 lab=nbs}
+C {devices/lab_pin.sym} 240 3900 0 0 {name=lnbs6 lab=nbs}
+C {devices/lab_pin.sym} 280 3930 0 1 {name=lnbs7 lab=vss}
+C {devices/lab_pin.sym} 280 3900 0 1 {name=lnbs8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3900 0 0 {name=Cnbs model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {1.8 pF filters what the sink and reference gates still couple in} 460 3950 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 3870 0 1 {name=lnbs9 lab=nbs}
+C {devices/lab_pin.sym} 520 3930 0 1 {name=lnbs10 lab=vss}
