@@ -54,7 +54,7 @@ xprobe1 xfe.gl xfe.in xfe.r1 unit_probe
 xprobe2 xfe.gl xfe.in xfe.r2 unit_probe
 
 .control
-save xfe.vref hold_a0 hold_a1 hold_a2
+save xfe.xb.sc xfe.vref hold_a0 hold_a1 hold_a2
 save hold_a3 hold_b0 hold_b1 hold_b2
 save hold_b3 xfe.in xfe.r0 xfe.r1
 save xfe.r2 xfe.r3 xfe.xst.xref xfe.xst.xhold
@@ -76,7 +76,7 @@ tran 50p 740n
 
 * Operating point at rest, before window 0: in regulated near vref (the loop
 * keeps an offset of up to about 35 mV over the corners), the injection references
-* at the level of in, and the bank-B cascode line at its on level, since bank B
+* at the standing sink's drain voltage, and the bank-B cascode line at its on level, since bank B
 * is the one steered from t = 0.
 meas tran vin avg v(xfe.in) from=5n to=14n
 meas tran vloop avg v(xfe.vref) from=5n to=14n
@@ -84,7 +84,9 @@ meas tran vref avg v(xfe.xst.xref) from=5n to=14n
 meas tran vhold avg v(xfe.xst.xhold) from=5n to=14n
 meas tran vqb avg v(xfe.xst.pqb) from=5n to=14n
 meas tran vqon avg v(xfe.xst.pqon) from=5n to=14n
-let bias_ok = (abs(vin - vloop) lt 0.05) and (abs(vref - vin) lt 0.01) and (abs(vhold - vin) lt 0.01) and (abs(vqb - vqon) lt 0.02)
+meas tran vsink avg v(xfe.xb.sc) from=5n to=14n
+* the injection references must sit at the standing sink's drain voltage
+let bias_ok = (abs(vin - vloop) lt 0.05) and (abs(vref - vsink) lt 0.01) and (abs(vhold - vsink) lt 0.01) and (abs(vqb - vqon) lt 0.02)
 if bias_ok = 0
   echo "gain: input loop or injection bias not at its operating point, no margins printed"
 end

@@ -5,9 +5,10 @@ Homrex front end: input loop operating point, loop gain at each current and in c
 .param code = 32 half_on = 0 gate_open = 1 reset_a_dc = 0
 .include $ROOT/benches/frontend_sources.inc
 
-* Gear integration: with trapezoidal steps the transient stalls at the clock
-* source's edges (timestep too small), although nothing here uses the clock.
-.option method=gear
+* Gear integration at reltol 1e-4: with trapezoidal steps, or with Gear at the
+* default tolerance, the transient stalls at the clock source's edges (timestep
+* too small on the vinj branch), although nothing here uses the clock.
+.option method=gear reltol=1e-4
 
 * anode: 10 pF in the shared sources, dc current for the loop gain, pulses set in the transients
 ian anode 0 dc 0 pwl(0 0 200n 0)
