@@ -72,7 +72,8 @@ save @m.xfe.xst.xmjr2.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xst.xmjr3.msky130_f
 save @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[id] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vds] @m.xfe.xst.xmjrd.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vds] @m.xprobe0.xu.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vds]
 save @m.xprobe1.xu.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vds] @m.xprobe2.xu.msky130_fd_pr__nfet_01v8[vdsat]
-tran 50p 740n
+* 0.2 ns steps: the ratios move by 0.03% against 50 ps, at half the run time
+tran 0.2n 740n
 
 * Operating point at rest, before window 0: in regulated near vref (the loop
 * keeps an offset of up to about 35 mV over the corners), the injection references
