@@ -224,12 +224,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1300 0 0 {name=Cac model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1500 1270 0 1 {name=l131 lab=go}
 C {devices/lab_pin.sym} 1500 1330 0 1 {name=l132 lab=gop}
 T {3 pF carries fast go edges to the pull-down gate} 1440 1345 0 0 0.2 0.2 {}
-T {wire loads} 0 1470 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1560 0 0 {name=Cwgo value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l133 lab=go}
-C {devices/lab_pin.sym} 0 1590 0 1 {name=l134 lab=vss}
-T {estimated wire load} -60 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1560 0 0 {name=Cwanode value=50f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 1530 0 1 {name=l135 lab=anode}
-C {devices/lab_pin.sym} 300 1590 0 1 {name=l136 lab=vss}
-T {estimated wire load} 240 1605 0 0 0.2 0.2 {}
