@@ -1,8 +1,9 @@
 # Homrex input stage: transistor rows in tap rings, tracks to a bus field, MIM caps over the rows
 
-# Cells from the kit's generators, each {device w l nf} with w a finger's
-# width, {res w l} for a res_high_po or {cap w l rows} for a column of MIMs. Rps is 2 um wide, between the kit's
-# fixed widths, and the 1.41 um generator draws it at any width.
+# Cells from the kit's generators: {device w l nf} with w a finger's width,
+# {res w l} for a res_high_po, {cap w l rows} for a column of MIMs. Rps is
+# 2 um wide, between the kit's fixed widths, and the 1.41 um generator draws
+# it at any width.
 set cells {
     stage_sink        {nfet_01v8 4 0.15 1}
     stage_inverter_n  {nfet_01v8 1 0.15 1}
@@ -258,7 +259,6 @@ foreach {band half rings tracks} $bands {
         set x [expr {$right + 1.0 + $ring_space}]
     }
     dict set verticals $band $lines
-    dict set band_tracks $band $tracks
     set band_y [expr {$y + $half + 1.0 + $band_space}]
     set rows_right [expr {max($rows_right, $x - $ring_space)}]
 }

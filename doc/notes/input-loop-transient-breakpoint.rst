@@ -16,15 +16,21 @@ Cause
 this testbench but sets a breakpoint. In the steps before it the current in
 ``vinj`` and the voltage on ``steer_a`` change sign from one 20 ps step to
 the next (about 0.5 pA and 0.4 uV), the ringing of trapezoidal integration
-on stiff nodes such as the 1 pH and 1 aF that close the loop. When the
-step is cut at the breakpoint the Newton iterations on the ``vinj`` branch
-fail. Gear integration (order 2) and a 1 fF ``cbreak`` fail at the same
-instant, so we did not pin the cause further.
+on stiff nodes such as the 1 pH and 1 aF that then closed the loop. When
+the step is cut at the breakpoint the Newton iterations on the ``vinj``
+branch fail. At the default tolerance, Gear integration (order 2) and a
+1 fF ``cbreak`` fail at the same instant, so we did not pin the cause
+further. The loop is now broken by a plain series source between ``in``
+and ``sense`` in place of the inductor and capacitor, and the transient
+still stalls at the clock edges with trapezoidal steps or with Gear at the
+default tolerance.
 
 Fix
 ---
-The input stage's sign-off configuration runs its simulations at
-``reltol=1e-4``, with which the transient passes the breakpoint. This only
-tightens the simulator's tolerance and changes no element of the bench.
-The same bench under ``homrex.toml`` still runs at the default tolerance
-and needs the same setting there.
+The testbench sets Gear integration and ``reltol=1e-4`` in its own
+``.option`` line. A tighter reltol alone carried tt through but still
+stopped at ff_hot, at 0 and 27 C, on the breakpoints at 77.25 and
+102.25 ns. Because the setting is in the deck, the input stage's sign-off
+configuration and the channel's run the bench alike, and neither sets
+simulator options of its own. With the extracted input stage the bench
+runs to the end at tt, ss_cold and ff_hot, at 0, 27 and 70 C.
