@@ -40,11 +40,20 @@ build/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 clean:
 	rm -rf build
 
-# the project's test command: measurement scripts, then every sign-off configuration
+# the project's test command: measurement scripts, then every sign-off
+# configuration. The configurations run side by side, so the short ones use
+# the cores that the channel's long runs leave; each log is printed whole.
 test: netlist rtl layout
 	tclsh tests/all.tcl
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/test
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/test/$$name.log; \
+	  test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

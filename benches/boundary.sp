@@ -28,7 +28,8 @@ xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 
 .control
 save hold_a0 hold_b0 hold_a1 hold_b1
-tran 20p 605n
+* 0.1 ns steps: every case moves by at most 0.1 point of its percentage against 20 ps (tt)
+tran 0.1n 605n
 echo "# window range drop_v" > boundary.dat
 * windows 1 to 22, each read while held, 10 ns after it ends
 let n = 1

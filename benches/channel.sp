@@ -7,8 +7,8 @@
 * window n starts at the clock rise tw(n) = tfirst + n * 25 ns, the first
 * rising edge after calibration is done; pulses start 5 ns into the window
 .param tperiod = 25n
-.param tfirst = 1100n
-.param tcal = 350n
+.param tfirst = 1400n
+.param tcal = 650n
 .param q2 = 0.5p
 .param q3 = 2.5p
 .param q4 = 12p
@@ -25,10 +25,12 @@ rthr thr_src vthr 10
 iiref 0 iref 10u
 riref iref 0 10meg
 
-* clock and reset through 50 ohm
+* clock and reset through 50 ohm; reset is held about 350 ns past the ramp,
+* since the bias lines, vref and the injection gate lines reach their levels
+* about 400 ns after the ramp starts
 vclk clk_src 0 pulse(0 {vdd} 100n 0.5n 0.5n 12n {tperiod})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 156n 0 156.5n {vdd})
+vrst rst_src 0 pwl(0 0 456n 0 456.5n {vdd})
 rrst rst_src rst_n 50
 
 * photomultiplier: 10 pF anode, current drawn out of the node
@@ -59,9 +61,10 @@ save v(mant) v(range0) v(range1) v(bank) v(cal_done) v(rst_n) v(vreset) v(vdd) i
 + v(xchip.hold_a0) v(xchip.hold_b0)
 let period = 25n
 * same as .param tfirst
-let tfirst = 1100n
+let tfirst = 1400n
 let windows = 10
-tran 50p 1375n
+* 0.2 ns steps, as the gain bench: the pedestal moves by well under 1 mV against 50 ps
+tran 0.2n 1675n
 
 * calibration: clock periods from reset release to cal_done
 meas tran trelease when v(rst_n)=0.9 rise=1

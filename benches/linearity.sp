@@ -26,7 +26,8 @@ xfe anode hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
 
 .control
 save hold_a0 hold_b0
-tran 20p 427n
+* 0.1 ns steps: the deviation moves by 0.03 mV against 20 ps (tt)
+tran 0.1n 427n
 echo "# charge_pc drop_v" > linearity.dat
 meas tran h1 find v(hold_a0) at=150n
 let d1 = 1.35 - h1

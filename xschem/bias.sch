@@ -94,7 +94,7 @@ T {512 uA in 64 copies of the 8 uA pair that the injection references copy, 4 uA
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cpinj model=cap_mim_m3_1 W=20 L=12.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l30 lab=pinj}
-T {0.5 pF on the range-side injection gate line, beside 15 pF of source gates} 840 305 0 0 0.2 0.2 {}
+T {0.5 pF on the range-side injection gate line, beside about 2 pF of source gates} 840 305 0 0 0.2 0.2 {}
 T {currents out} 0 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mo0 L=1 W=15 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l31 lab=ib_cmp0}
