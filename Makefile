@@ -66,7 +66,7 @@ channel: netlist rtl
 	-signoff sim signoff/homrex.toml channel --corner tt
 	@test -s $(CHANNEL_DATA) || { echo "channel: the simulation left no window data" >&2; exit 1; }
 
-# Crossed corners, outside CI: each block's shortest bench once at each
+# Crossed corners, outside CI: each block's shortest bench once, nominal devices, at each
 # crossing of signoff/crossed/crossed.toml; logs in build/crossed/
 CROSSED_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
 CROSSED_BENCHES := input_loop gain boundary settling buffer_loop comparator drivers
@@ -77,4 +77,4 @@ crossed: $(CROSSED_LOGS)
 
 build/crossed/%.log: netlist rtl
 	@mkdir -p $(@D)
-	signoff sim signoff/crossed/crossed.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) > $@ 2>&1 || true
+	signoff sim signoff/crossed/crossed.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) --samples 0 --out build/crossed/$* > $@ 2>&1 || true

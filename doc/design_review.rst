@@ -283,3 +283,31 @@ review of the channel as first built, with simulation, added R23 to R33.
        settles within the window after 77 pC.
      - ``gain`` with 30 samples, ``division`` of the drawn splitter
 
+
+Where a covering run still misses
+---------------------------------
+
+The runs named above were made with ``signoff sim`` on the circuits of the
+commit that holds this table; the figures are in the README and the pending
+list. These covering rows still miss:
+
+- R23: the input loop regulates and keeps its margin at every locked corner
+  (58.8 degrees worst, ff_hot), but at the crossed corner ss with low
+  passives the margin is 53.4 degrees (``doc/crossed-corners.rst``).
+- R24: met (hold_cap_spread 0.11 to 0.13% at the three corners; every held
+  node 1.295 to 1.297 pF at tt).
+- R25: injection_margin misses at tt (10 mV) and ss_cold (-44 mV), and
+  cancel_error at ss_cold (+44.5%): at 1.62 V the held-side injection has
+  too little room below vdd.
+- R26: boundary_charge misses at every corner (-9.3% at tt); see the three
+  notes on the boundary charge.
+- R27: the calibration's four windows see every window's edges, but the
+  trim still lands high at tt, because the held node's discharge slows as
+  it falls (note on the calibration's discharge slope).
+- R28: cancel_error is met at tt (+2.5%) and ff_hot (-7.6%).
+- R29: the calibration transient with 77 pC holds the anode within 117 mV
+  of ``in`` at tt (``input_recovery``).
+- R30: the headroom rows are met at the three corners; the units' saturation
+  margin misses at ff_hot (-72 mV).
+- R31, R33: gain_ratio_1 to 3 miss; the ranges read high at large charges
+  (notes on the gain ratios).

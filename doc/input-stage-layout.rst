@@ -176,11 +176,11 @@ capacitance, 128 fF, is to ``pkd`` between Mpark's interleaved strips.
 Phase margin
 ------------
 
-``signoff run signoff/input_stage.toml`` simulates the ``input_loop``
-bench on the extracted stage (capacitance only), with the rest of the
-front end from its schematics. The table gives the worst phase margin of
-the bench's loop cases and the offset of ``in`` from ``vref`` at rest at
-each temperature.
+``signoff sim signoff/input_stage.toml input_loop --corner CORNER``
+simulates the ``input_loop`` bench on the extracted stage (capacitance
+only), with the rest of the front end from its schematics. The table gives
+the worst phase margin of the bench's seven loop cases at each temperature
+and the worst offset of ``in`` from ``vref`` at rest.
 
 .. list-table::
    :header-rows: 1
@@ -191,21 +191,21 @@ each temperature.
      - 70 C
      - Rest error, worst (mV)
    * - tt
-     - 63.0 deg
-     - 62.6 deg
+     - 62.9 deg
      - 62.5 deg
+     - 62.3 deg
      - 0.41
    * - ss_cold
-     - 66.3 deg
-     - 66.1 deg
-     - 65.9 deg
+     - 66.2 deg
+     - 66.0 deg
+     - 65.8 deg
      - 0.35
    * - ff_hot
-     - 60.0 deg
-     - 59.6 deg
      - 59.8 deg
+     - 59.5 deg
+     - 59.7 deg
      - 0.59
 
-The row asks for at least 55 degrees. The same run checks the layout
-against the schematic (LVS match), DRC (no error) and the planted pair-swap
-fault, which the bench catches.
+The row asks for at least 55 degrees. ``signoff run
+signoff/input_stage.toml`` adds the checks of the drawn block (DRC, LVS,
+extraction) and the planted pair-swap fault, which the bench catches.

@@ -28,9 +28,17 @@ as before, but their gates are four times smaller: L=2 W=1 on the held side
 and L=0.5 W=1 on the range side. The held-side reference runs 16 uA from
 four replica units, the diode has 32 fingers, and the ``pcas`` diode runs
 10 uA. In a scratch copy of the gain bench started from the channel's
-supply ramp, at tt, both injection currents are within 1% of their final
+supply ramp, at tt, both injection currents are within 1.3% of their final
 values by 400 ns and within 0.05% by 500 ns. The rest of the front end
 (``vref``, the bias lines, the input loop) settles in the same time, so the
 channel bench now holds reset until 456 ns, about 350 ns past the end of the
 ramp. The README states that reset must be held that long after the
 supply is up.
+
+Cost, not yet isolated
+----------------------
+The smaller sources have a quarter of the gate area, so their flicker
+noise should about double. The ``noise`` bench's estimate for range 0 now
+reads 5.0 mV at tt (stretch row, limit 1 mV); the last figure on record,
+1.98 mV, was taken on an earlier state of the front end, and how much of
+the rise comes from these sources was not measured.

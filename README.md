@@ -16,7 +16,7 @@ window reads 150 mV on range 0.
   in, vref ─ PMOS followers ─ lvt pair ─────┤ push-pull ─ gl                   ├─ r2 (4)  ─┤ on lines that track gl,
              (cascoded, 1.2 pF at go)       │                                  ├─ r3 (1)  ─┤ clamps, 2 × 1 pF caps,
                                             ├─ pedestal DAC (6 bit + half step)└─ dump (43)┘ standing-share injection
-                                            └─ standing sink 115.2 uA
+                                            └─ standing sink 512 uA (4 uA a unit)
    held caps A0..A3, B0..B3 ─┬─ comparators ×3 (vs vthr) ─ decode, select latch ─┐
                              └──────────────────── mux 8:1 ───────────────────────┴─ buffer ─ mant (1 pF)
    clk, rst_n ─ controller (SystemVerilog, in ngspice through d_cosim) ─ drivers ─ switches
@@ -24,66 +24,97 @@ window reads 150 mV on range 0.
 
 ## Results
 
-All figures are of the schematic (nothing is drawn or extracted yet), from one
-`signoff run signoff/homrex.toml` over the three locked corners; the bench of
-each row is named. Rows not met stand in `signoff/pending` with their
-reasons. The channel meets its function at typical; the corners, the gain
-ratios and the pedestal are the open work.
+Every figure below is from the transistors: the input stage and the
+128-unit splitter from their extracted layouts (capacitance only), every
+other block from its schematic with junction areas and estimated wire
+loads. Each was printed by `signoff sim signoff/homrex.toml BENCH --corner
+CORNER` (the gain ratios with the row's 30 mismatch samples) on the
+circuits of the commit that holds this file; the bench is named in each
+row. Rows not met stand in `signoff/pending` with their reasons and best
+figures. The channel calibrates within 34 periods at every corner, but the
+trim lands 20 to 25 mV high at tt and misses at the other two corners, and
+the first empty window after 77 pC reads high, so the function rows are
+not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical (bad windows) | 0 | 0 | | | `channel` |
-| function (bad windows) | 0 | 0 | 8 | 9 | `channel` |
+| function_typical, function (bad windows) | 0 | 2 | 5 | 6 | `channel` |
 | calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
-| power | at most 7 mW | 5.50 mW | | | `channel` |
-| pedestal | 145 to 155 mV | 160 to 166 mV | -54 to 19 mV | 109 to 253 mV | `channel` |
-| gain_ratio_1, 2, 3 (three sigma, 30 samples) | within 4% | +31%, +42%, +91% | | | `gain` |
-| linearity | at most 1.8 mV | 1.92 mV | 5.92 mV | 1.49 mV | `linearity` |
-| buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.094 mV | 0.107 mV | 0.065 mV | `settling` |
-| input_loop_phase_margin (worst of six cases, 0 to 70 C) | at least 55 deg | 56.9 deg | 63.8 deg | 56.4 deg | `input_loop` |
-| buffer_phase_margin | at least 60 deg | 75.3 deg | 76.2 deg | 75.0 deg | `buffer_loop` |
-| noise (stretch, estimate from .noise) | at most 1 mV | 1.98 mV | 2.12 mV | 2.23 mV | `noise` |
-| in_recovery (project row) | at most 50 uV | 15.4 mV | 22.3 mV | 19.7 mV | `input_loop` |
-| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 47, 45, 66, 155 mV | 74, 72, 143, 193 mV | 24, 23, 26, 155 mV | `gain` |
+| power | at most 7 mW at tt | 6.19 mW | 5.13 mW | 7.50 mW | `channel` |
+| pedestal (every empty window) | 145 to 155 mV | 170 to 255 mV | 174 to 312 mV | 64 to 82 mV | `channel` |
+| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +21.8, +36.5, +41.2% | | | `gain` |
+| gain ratios, nominal devices | | +3.05, +7.57, +25.85% | +6.82, +5.56, +15.84% | +2.84, +6.13, +36.99% | `gain` |
+| linearity | at most 1.8 mV | 0.73 mV | 0.77 mV | 2.58 mV | `linearity` |
+| buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
+| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 61.7 deg | 65.3 deg | 58.8 deg | `input_loop` |
+| buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
+| noise (stretch, estimate from .noise) | at most 1 mV | 5.0 mV | 4.7 mV | 5.2 mV | `noise` |
+| in_recovery (project row) | at most 50 uV | 14.8 mV | 26.0 mV | 16.0 mV | `input_recovery` |
+| boundary_charge (project row) | within 1% | -9.3% | -11.0% | -14.6% | `boundary` |
+| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 172, 179, 208, 241 mV | 170, 174, 137, 231 mV | 123, 136, 170, 138 mV | `gain` |
+| hold_cap_spread (project row) | at most 1% | 0.11% | 0.12% | 0.13% | `gain` |
+| injection_margin (project row) | at least 50 mV | 10.0 mV | -43.6 mV | 53.2 mV | `gain` |
+| cancel_error (project row) | within 10% | +2.5% | +44.5% | -7.6% | `gain` |
+| unit_saturation_margin (project row) | at least 0 mV | +6.9 mV | +19.3 mV | -72.0 mV | `gain` |
+| input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
+| buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
+
+The drawn blocks have their own configurations: `signoff/input_stage.toml`
+(phase margin of the extracted input stage: 62.3, 65.8 and 59.5 degrees
+worst at tt, ss_cold and ff_hot) and `signoff/splitter.toml` (charge to
+range 3 against range 0 from the extracted array, three sigma of 30
+samples: -2.0, -2.1 and -1.8% at tt, ss_cold and ff_hot, within 4%). The
+layouts are described in `doc/input-stage-layout.rst` and
+`doc/splitter-layout.rst`.
 
 The channel bench at tt reads, window by window (mantissa drop below reset,
-nominal in brackets): empty 164 and 164 mV (150), 0.5 pC 338 mV (384),
-2.5 pC on range 1 320 mV (330), 12 pC on range 2 355 mV (361), 45 pC on
-range 3 348 mV (332), 77 pC on range 3 612 mV (566), then empty 170, 168 and
-165 mV (150). The model, the controller's own bench and its flow are not
-built yet, so their rows are not measured.
+nominal in brackets): empty 173 and 174 mV (150), 0.5 pC 347 mV (384),
+2.5 pC on range 1 293 mV (330), 12 pC on range 2 308 mV (361), 45 pC on
+range 3 302 mV (332), 77 pC on range 3 521 mV (566), then empty 257, 181
+and 180 mV (150). The model, the controller's own bench and its flow are
+not built yet, so their rows are not measured.
+
+Each held node measures 1.295 to 1.297 pF at tt in the gain bench, from a
+charge balance (known charge in, held drop out): the 1 pF cap_mim_m3_1
+plus the drains of its cascode slices, injection cascodes, reset switch,
+overflow detector and lift switch, equal on every range and bank.
+
+The front end reaches its operating point about 400 ns after the supply
+ramp starts (bias lines, `vref`, the injection gate lines), so `rst_n` must
+stay low at least 350 ns after the supply is up; the channel bench releases
+it at 456 ns.
 
 ## How it works
 
 The anode pulls charge out of the input node `in`, which the input loop
-holds near 0.17 V. The 128 identical common-gate units share the current
-that replaces it, so each range node receives a fixed fraction of it.
-Every unit also carries a standing current of about 1 uA, sunk from `in`,
-because at the 0.1 uA of the pedestal alone a unit's own gate charge takes
-about 20 ns to settle. The standing share of each range is cancelled at the
-held cap of the integrating bank by a matched injection, so the caps see only
-the anode charge and the 12.8 uA pedestal.
+holds at `vref`, about 0.24 V at tt. The 128 identical common-gate units
+(W/L 24/2) share the current that replaces it, so each range node receives
+a fixed fraction of it. Every unit also carries a standing current of 4 uA,
+sunk from `in` by a cascoded sink, so that a unit's own gate charge settles
+within the window even after 77 pC. The standing share of each range is
+cancelled by matched injections, 2.5 uA a unit into the range nodes and
+1.5 uA a unit into the held cap of the integrating bank, so the caps see
+only the anode charge and the pedestal that the DAC sets.
 
-Each held cap is a 0.87 pF cap_mim_m3_1. With the drains of its 64 cascode
-slices (off dummy slices pad ranges 1 to 3 to the same count) the held node
-is about 1.07 pF on every range, so every range sees the same parasitic share.
-
-The steering cascodes sit on gate lines that are PMOS source followers of the
-units' gate line, so every range node stays a fixed step above `in` at any
-current. A cap that overflows hands its range current to a clamp on a line
-0.25 V lower, which keeps that range's units saturated. The bank that is
-about to integrate is released from reset about 3 ns after its cascodes
-turn on, so the range nodes are restored from the reset level and not from
-the window.
+The steering cascodes sit on gate lines that are PMOS source followers of
+the units' gate line, so every range node stays a fixed step above `in` at
+any current. A cap that overflows is flagged by a detector and lifted back
+to the reset level in the second half of its window, so its range node is
+restored before the other bank takes over; the flag counts as an overflow
+in the range decision.
 
 | Time after the clock rise | Event |
 |---|---|
-| 0.35 ns | steering moves to the bank about to integrate (make before break) |
-| 1.1 ns | comparator strobe |
+| 0.2 ns | the bank about to integrate leaves reset |
+| 0.37 ns | steering moves to that bank (make before break, 0.18 ns overlap), window charge starts |
+| 1.1 ns | comparator strobe on the held bank |
 | 2.8 ns | select latched, mux on, precharge off |
-| 3 ns | integrating bank released from reset, window charge starts |
 | 12.5 ns (clock fall) | ADC samples `mant`, range code registered |
-| 14.5 to 15.5 ns | mux off, precharge on, held bank reset |
+| 14.5 ns | mux off, precharge on |
+| 14.7 ns | held bank reset |
+
+The times are from the `drivers` bench at tt (`signoff sim
+signoff/crossed/crossed.toml drivers --corner tt --samples 0`).
 
 ## Ports
 
@@ -100,18 +131,26 @@ the window.
 ## Tools
 
 The project needs `signoff`, the sign-off tool installed on this kind of
-machine. It runs the benches at the locked corners and holds every figure to
-its row. Only a run whose last line is `SIGNOFF PASS` is signed off; today
-the channel ends `SIGNOFF OPEN`, with the open items in `signoff/pending`.
-Besides it: ngspice (with its Icarus d_cosim link), xschem, Icarus Verilog,
-tclsh and make, and the SKY130 kit under `$PDK_ROOT`.
+machine. It runs the benches at the locked corners, checks the drawn blocks
+(DRC, LVS, extraction) and holds every figure to its row. Only a run whose
+last line is `SIGNOFF PASS` is signed off; the channel's configuration ends
+`SIGNOFF OPEN` while rows stand in `signoff/pending`. Besides it: ngspice
+(with its Icarus d_cosim link), xschem, Magic, Icarus Verilog, tclsh and
+make, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Commands
 
 Two commands do everything on a fresh machine:
 
-    make channel    # netlists the leaves, builds the controller, runs the channel at typical and prints its figures
-    make test       # the tcltest suite, then signoff run on every configuration in signoff/, then signoff/pending
+    make channel    # netlists the leaves, builds the controller, runs the channel at typical,
+                    # prints its figures and which rows it missed; fails only if the simulation fails
+    make test       # the tcltest suite, then signoff run on every configuration in signoff/
+                    # (homrex, input_stage, splitter, side by side), then signoff/pending
+
+One more runs outside CI: `make -j2 crossed` runs each block's shortest bench
+at the crossed corners of `signoff/crossed/crossed.toml`; its figures are in
+`doc/crossed-corners.rst`. `make layout` draws the input stage and the
+splitter in Magic (`layout/*.tcl`) into `build/layout/`.
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -121,8 +160,10 @@ Two commands do everything on a fresh machine:
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | hand-written levels: the front end and the channel top, the controller's d_cosim wrapper |
-| `benches/` | ngspice decks, one per bench |
+| `benches/` | ngspice decks, one per bench, and the shared sources of the front-end benches |
+| `layout/` | Magic Tcl scripts that draw the input stage and the splitter |
 | `rtl/` | the controller |
 | `scripts/` | Tcl measurement scripts; `tests/` holds their tcltest files |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design review table and one note per design failure |
+| `signoff/` | the three configurations, the locked limits copies, the pending list and the crossed corners |
+| `doc/` | design review table, layout notes and pictures, crossed corners, and one note per design failure in `doc/notes/` |
+| `tests/` | tcltest files, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
