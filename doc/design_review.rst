@@ -309,5 +309,6 @@ list. These covering rows still miss:
   of ``in`` at tt (``input_recovery``).
 - R30: the headroom rows are met at the three corners; the units' saturation
   margin misses at ff_hot (-72 mV).
-- R31, R33: gain_ratio_1 to 3 miss; the ranges read high at large charges
-  (notes on the gain ratios).
+- R31, R33: gain_ratio_1 to 3 miss; range 3 reads high at large charges,
+  and the worst samples are those whose standing share is least cancelled
+  (three notes on the gain ratios).
