@@ -140,7 +140,9 @@ Extracted capacitance
 ---------------------
 
 The table gives the wiring capacitance of four nodes in the extracted
-netlist, summed over all their coupling capacitors. Gate and junction
+netlist that ``signoff run signoff/input_stage.toml`` writes
+(``build/signoff/input_stage/netlists/input_stage.spice``, capacitance
+only), summed over all their coupling capacitors. Gate and junction
 capacitance stay with the devices.
 
 .. list-table::
@@ -169,8 +171,9 @@ capacitance stay with the devices.
 
 ``go`` is well above its estimate. About 140 fF of it couples to ``gop``,
 in parallel with Cac's 3 pF, and most of the rest is the fringe of Cgo's
-and Cac's plates and the ``go`` bus. It adds to Cgo's 1.6 pF, so the
-crossover drops from about 33 to 29 MHz at tt. Most of the ``anode``
+and Cac's plates and the ``go`` bus. It adds to Cgo's 1.6 pF and lowers the
+loop's crossover; on the extracted stage the ``input_loop`` bench gives 28.6
+to 30.4 MHz at tt and 27 C over its loop cases. Most of the ``anode``
 capacitance, 128 fF, is to ``pkd`` between Mpark's interleaved strips.
 
 Phase margin

@@ -22,3 +22,7 @@ start at the clock rise are held within +0.9 to +1.3%, but a 0.8 pC pulse
 centred on a boundary is held 7.3 to 7.9% low on range 0, in both
 directions (A to B and B to A), and a 7 pC pulse 15% low on range 1. The
 row asks for 1%.
+
+View
+----
+The figures are from the transistors: the splitter from its extracted layout, the input stage and every other block from their schematics (the input stage was drawn later).

@@ -21,3 +21,7 @@ copy: straddles -10.5% (A to B) and -9.6% (B to A), early pulses -2.9% and
 -4.9%, range 1 -17.2%. Every case got worse, because the doubled gate and
 junction capacitance of the cascodes slows the hand-over of the range
 node. The change was not kept.
+
+View
+----
+The figures are from the transistors: the splitter from its extracted layout, the input stage and every other block from their schematics (the input stage was drawn later).

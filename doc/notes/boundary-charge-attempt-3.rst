@@ -34,3 +34,7 @@ What is left
 The loss is the input loop's recovery tail. It closes only with the loop
 that closes ``in_recovery``, which three recorded attempts have not
 reached; the row stays in the pending list with its best figure.
+
+View
+----
+The figures are from the transistors: the splitter from its extracted layout, the input stage and every other block from their schematics (the input stage was drawn later).

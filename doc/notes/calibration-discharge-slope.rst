@@ -31,3 +31,7 @@ better than 0.5% over 0.6 V, or the held-side share of the standing current
 would have to be much smaller than the range-side share without slowing the
 hand-over between banks. The pedestal row stays in the pending list with
 this figure.
+
+View
+----
+The channel figures are from the transistors with the input stage and the splitter extracted; the gain-bench figures with the splitter extracted and the input stage from its schematic. Every other block is schematic.

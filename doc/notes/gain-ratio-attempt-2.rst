@@ -22,3 +22,7 @@ term of attempt 1's balance, the charge that the pull-down on ``in`` sinks
 during a large pulse and that passes through the units, stays.
 
 The rows gain_ratio_1 to 3 stay in the pending list.
+
+View
+----
+The figures are from the transistors: the splitter from its extracted layout, the input stage and every other block from their schematics (the input stage was drawn later).

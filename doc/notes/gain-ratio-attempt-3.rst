@@ -39,3 +39,7 @@ The change was not kept: the channel would have to be run again at the
 three corners before it could land, and it did not move the gain rows. It
 is one edit of the steering schematic (Mjh0 to Mjh3 and Mjdh at L=1, W=2)
 and is worth landing for injection_margin once the channel is rerun.
+
+View
+----
+The figures are from the transistors: the input stage and the splitter from their extracted layouts, every other block from its schematic.

@@ -42,3 +42,7 @@ noise should about double. The ``noise`` bench's estimate for range 0 now
 reads 5.0 mV at tt (stretch row, limit 1 mV); the last figure on record,
 1.98 mV, was taken on an earlier state of the front end, and how much of
 the rise comes from these sources was not measured.
+
+View
+----
+The channel figures are from the transistors with the input stage schematic and the splitter extracted (before the input stage was drawn); the settling figures come from the scratch copy of the gain bench with the same views.

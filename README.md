@@ -113,7 +113,7 @@ in the range decision.
 | 14.5 ns | mux off, precharge on |
 | 14.7 ns | held bank reset |
 
-The times are from the `drivers` bench at tt (`signoff sim
+The times are from the `drivers` bench at tt, on the schematic (`signoff sim
 signoff/crossed/crossed.toml drivers --corner tt --samples 0`).
 
 ## Ports
