@@ -54,6 +54,8 @@ xprobe1 xfe.gl xfe.in xfe.r1 unit_probe
 xprobe2 xfe.gl xfe.in xfe.r2 unit_probe
 
 .control
+* KLU: the same figures as Sparse 1.3 in two thirds of the time
+option klu
 save xfe.xb.sc xfe.vref hold_a0 hold_a1 hold_a2
 save hold_a3 hold_b0 hold_b1 hold_b2
 save hold_b3 xfe.in xfe.r0 xfe.r1

@@ -4,6 +4,8 @@ Homrex front end: input loop operating point, recovery of in after a pulse, anod
 .include $ROOT/benches/input_loop_circuit.inc
 
 .control
+* KLU: the same figures as Sparse 1.3 in two thirds of the time
+option klu
 let vsupply = @vsup[dc]
 
 * operating point first: no recovery figure is printed for a loop that is not at its level.
