@@ -66,6 +66,13 @@ and ratio2 rises by 3.1. Ratio1 stays within 4%. Ratio2, ratio3 and the
 ff_hot unit margin missed before and still miss. No gain row that was met is
 missed, so the change is kept.
 
+At ss_cold (``signoff sim signoff/homrex.toml gain --corner ss_cold
+--samples 0``, against a scratch copy of the same deck with the old clamps)
+the overflowed nodes sit 43 to 48 mV higher and the unit margin rose from
++19.1 to +68.4 mV. Ratio1 moved from +5.43 to +5.82% and ratio2 from +3.77
+to +2.49%. The injection margin (12.4 and 12.0 mV) and the cancel error
+(+15.9 and +16.0%) miss there with and without the change.
+
 The empty window at ff_hot now drops 90 mV below the reset level at code 32,
 against 42 mV before (132 mV at tt), because the clamp's leak at rest was
 part of the held node's discharge. The channel was not run with this change,
