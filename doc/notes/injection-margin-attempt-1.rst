@@ -42,6 +42,23 @@ sink's drain, ``pqb`` within 0.1 mV of ``pqon``). The other rows moved by
 at most 2 mV and 2.1 points against the sizes before. The change is kept,
 since it lifts both rows at every corner, but ss_cold still misses both.
 
+At the crossed corners (``signoff sim signoff/crossed/crossed.toml gain
+--corner CORNER --samples 0``) the same circuit reads:
+
+=================================  ==========  ==========
+Figure                             ss_hot_low  ff_hot_low
+=================================  ==========  ==========
+injection_margin                   36.1 mV     58.5 mV
+cancel_error                       +12.9%      +10.8%
+hold_cap_spread                    0.186%      0.195%
+r0 to r3 headroom (mV)             115, 122,   101, 116,
+                                   142, 166    153, 124
+unit_saturation_margin             -65.3 mV    -95.5 mV
+ratio1, 2, 3 error                 +4.33,      +3.98,
+                                   +13.2,      +10.5,
+                                   +38.1%      +36.5%
+=================================  ==========  ==========
+
 Cause of what is left
 ---------------------
 Two things remain at ss_cold, both seen in a scratch copy of the bench
