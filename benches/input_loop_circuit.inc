@@ -17,7 +17,7 @@ ian anode 0 dc 0 pwl(0 0 200n 0)
 xis anode in sense gl gate_on vref vcas pbs nb vdd vss input_stage
 xsp in gl r0 r1 r2 r3 dump vss splitter
 xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
-+ steer_a steer_b pbs pinj nb vdd vss ncs nbs steering
++ steer_a steer_b pbs pinj nb vdd vss ncs nbs vreset steering
 xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
 xi1 hold_a1 hold_b1 rst_a_n rst_b_n vreset vdd vss integrator
 xi2 hold_a2 hold_b2 rst_a_n rst_b_n vreset vdd vss integrator

@@ -16,7 +16,7 @@ xsp in gl r0 r1 r2 r3 dump vss splitter
 
 * tracking gate lines, cascode slices, clamps, dump diode, standing-share injection
 xst r0 r1 r2 r3 dump gl hold_a0 hold_a1 hold_a2 hold_a3 hold_b0 hold_b1 hold_b2 hold_b3
-+ steer_a steer_b pbs pinj nb vdd vss ncs nbs steering
++ steer_a steer_b pbs pinj nb vdd vss ncs nbs vreset steering
 
 * held caps, one cell a range
 xi0 hold_a0 hold_b0 rst_a_n rst_b_n vreset vdd vss integrator
