@@ -1,37 +1,71 @@
-Calibration lands high: the held node's discharge slows as it falls
-===================================================================
+Calibration lands high: four trial windows read three pedestals
+===============================================================
 
 Failure
 -------
 In the channel bench at tt every trial of the calibration read short of
 the comparator's threshold, so the search climbed to code 63 with the half
-step (32, 48, 56, 60, 62, 63, then the half step) and an empty window then
-read 170 to 177 mV against 150. At code 63 with the half step the four
-calibration windows took range 0 down by 518 mV, not the 600 mV that four
-pedestals of 150 mV make, while one window at the same code drops 173 mV.
-(Scratch copy of the channel bench at tt, 0.2 ns steps, run to 1500 ns.)
+step and an empty window then read 168 to 176 mV against 150. At ff_hot
+the search also ends at the top code, and an empty window reads 64 to
+82 mV.
 
-Cause
------
-The empty-window drop is the small difference of two large currents on the
-held node: about 96 uA that the steering cascode takes out for the range
-node and about 90 uA that the held-side injection puts back. In a scratch
-copy of the gain bench at tt with the pedestal DAC at code 40, bank A was
-left integrating with no reset: the held-side injection stayed at 89.6 uA,
-but the cascode's current fell from 97.9 to 94.8 uA as the held node went
-from 1.31 to 0.89 V, so the net discharge fell from 7.1 to 5.3 uA and the
-slope from 5.1 to 4.0 mV a nanosecond. A window spans only the first
-150 mV of that fall, the calibration all 600 mV, so four windows of
-calibration read about a tenth less than four windows of use.
+Cause at tt
+-----------
+To see the trial and the use windows side by side we ran a scratch copy of
+the channel bench in which the controller is replaced by fixed waveforms:
+one trial at code 32, then the reconnect period and ten ping-pong windows,
+all through the real drivers. Its trial agrees with the controller's first
+trial in the full channel bench within 4 mV (409 against 412 mV at the
+strobe). At code 32 an empty window reads 137 mV at the ADC's sample, but
+the four trial windows reach only 409 mV, about three pedestals. The
+139 mV that the trial misses is made up as follows.
 
-Status
-------
-Not fixed. The cascode's current would have to follow the held node to
-better than 0.5% over 0.6 V, or the held-side share of the standing current
-would have to be much smaller than the range-side share without slowing the
-hand-over between banks. The pedestal row stays in the pending list with
-this figure.
+=========================================================  =========
+Part of the four-window deficit at tt, code 32             mV
+=========================================================  =========
+inner boundaries: each flip reads about 17 mV short of     51
+the end and start of a real window
+held node's discharge slows as it falls                    40
+mux sharing at the ADC's sample, which the comparator      26
+never sees (about 6.6 mV a window)
+first trial window starts with the gate closed             12
+=========================================================  =========
+
+The slope. In a scratch copy of the gain bench at tt (code 40, bank A
+integrating four windows with no reset) the held-side injection stays at
+89.6 uA, while the cascode's current falls from 98.2 to 94.8 uA as the held
+node falls from 1.30 to 0.89 V. The cascode is not near triode (0.30 V of
+Vds at the end against 0.05 V of Vdsat) and its gate line holds 1.306 V.
+Its drain-induced barrier lowering at L = 0.15 lets its source, the range
+node ``r0``, fall 21.6 mV with the drain (gm/gds falls from 18 to 12). The
+lower ``r0`` takes 2.5 uA off the 64 range-0 units, whose share of the
+fixed total moves to the other ranges, and opens the range-0 clamp from
+0.79 to 1.65 uA. These two account for the 3.4 uA that the cascode loses.
+In the channel copy the net discharge of the four trial windows is 5.9,
+5.6, 5.3 and 4.9 uA against 5.9 uA in a use window.
+
+The flips. At an inner boundary bank A's line is off for only about
+0.25 ns, so it never falls below the boost's threshold and comes back on
+the 150 uA pull-up alone, while the held-side injection line comes back at
+once. For about a nanosecond the injection runs ahead of the cascode and
+lifts the held node, where a real window start has the cascode ahead.
+
+Cause at ff_hot
+---------------
+With the gate open, an empty window at ff_hot reads 31 mV at code 40 in
+the scratch copy of the gain bench, against 77 mV with the gate closed.
+Two leaks take the pedestal current. The range-0 clamp carries 4.4 uA at
+rest (0.8 uA at tt), and with the gate open the park switch of the input
+stage, 200 um of PMOS at L = 0.15, leaks 2.7 uA from vdd through the park
+device into the anode and ``in``. The held-side injection is also closer
+to the cascode's current (92.0 against 94.6 uA). Even the top code gives
+no more than about 80 mV, so every trial reads short. In the same scratch
+copy each inner flip lifts the held node by about 58 mV, so the trial
+would read short even with the pedestal in reach.
 
 View
 ----
-The channel figures are from the transistors with the input stage and the splitter extracted; the gain-bench figures with the splitter extracted and the input stage from its schematic. Every other block is schematic.
+The channel figures and the channel copy are from the transistors with
+the input stage and the splitter extracted. The gain-bench copies have
+the splitter and the input stage extracted. Every other block is
+schematic.
