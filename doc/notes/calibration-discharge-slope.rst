@@ -14,9 +14,9 @@ Cause at tt
 To see the trial and the use windows side by side we ran a scratch copy of
 the channel bench in which the controller is replaced by fixed waveforms:
 one trial at code 32, then the reconnect period and ten ping-pong windows,
-all through the real drivers. Its trial agrees with the controller's first
-trial in the full channel bench within 4 mV (409 against 412 mV at the
-strobe). At code 32 an empty window reads 137 mV at the ADC's sample, but
+all through the real drivers. Its trial agrees within 4 mV with the
+controller's first trial in a scratch copy of the full channel bench run
+through that trial (409 against 412 mV at the strobe). At code 32 an empty window reads 137 mV at the ADC's sample, but
 the four trial windows reach only 409 mV, about three pedestals. The
 139 mV that the trial misses is made up as follows.
 
@@ -50,6 +50,13 @@ the 150 uA pull-up alone, while the held-side injection line comes back at
 once. For about a nanosecond the injection runs ahead of the cascode and
 lifts the held node, where a real window start has the cascode ahead.
 
+At ss_cold
+----------
+The channel copy at ss_cold, code 32, reads 503 mV over the four trial
+windows against 141 mV for a settled empty window, so the trial sees 3.6
+use windows. The trim then lands near code 55, where an empty window reads
+about 170 mV.
+
 Cause at ff_hot
 ---------------
 With the gate open, an empty window at ff_hot reads 31 mV at code 40 in
@@ -58,10 +65,12 @@ Two leaks take the pedestal current. The range-0 clamp carries 4.4 uA at
 rest (0.8 uA at tt), and with the gate open the park switch of the input
 stage, 200 um of PMOS at L = 0.15, leaks 2.7 uA from vdd through the park
 device into the anode and ``in``. The held-side injection is also closer
-to the cascode's current (92.0 against 94.6 uA). Even the top code gives
-no more than about 80 mV, so every trial reads short. In the same scratch
-copy each inner flip lifts the held node by about 58 mV, so the trial
-would read short even with the pedestal in reach.
+to the cascode's current (92.0 against 94.6 uA). In the channel copy at
+code 32 a settled empty window reads 46 mV, so even the top code gives
+only about 85 mV and every trial reads short. The flips make it worse:
+at ff_hot each inner flip lifts the held node by about 53 mV, where a
+window start takes 19 mV extra, and the four trial windows at code 32 add
+up to 10 mV.
 
 View
 ----
