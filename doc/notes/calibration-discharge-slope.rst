@@ -16,9 +16,10 @@ the channel bench in which the controller is replaced by fixed waveforms:
 one trial at code 32, then the reconnect period and ten ping-pong windows,
 all through the real drivers. Its trial agrees within 4 mV with the
 controller's first trial in a scratch copy of the full channel bench run
-through that trial (409 against 412 mV at the strobe). At code 32 an empty window reads 137 mV at the ADC's sample, but
-the four trial windows reach only 409 mV, about three pedestals. The
-139 mV that the trial misses is made up as follows.
+through that trial (409 against 412 mV at the strobe). At code 32 an
+empty window reads 137 mV at the ADC's sample, but the four trial windows
+reach only 409 mV, about three pedestals. The 139 mV that the trial misses
+is made up as follows.
 
 =========================================================  =========
 Part of the four-window deficit at tt, code 32             mV
@@ -44,11 +45,13 @@ fixed total moves to the other ranges, and opens the range-0 clamp from
 In the channel copy the net discharge of the four trial windows is 5.9,
 5.6, 5.3 and 4.9 uA against 5.9 uA in a use window.
 
-The flips. At an inner boundary bank A's line is off for only about
-0.25 ns, so it never falls below the boost's threshold and comes back on
-the 150 uA pull-up alone, while the held-side injection line comes back at
-once. For about a nanosecond the injection runs ahead of the cascode and
-lifts the held node, where a real window start has the cascode ahead.
+The flips. At an inner boundary bank A is off for only about 0.25 ns.
+Its held-side injection line rises only part of the way to vdd and comes
+back at once, while the cascode's line comes back more slowly, so for
+about a nanosecond the injection runs ahead of the cascode and lifts the
+held node. 1.5 ns into a flip the cascode carries 14 uA against 53 uA of
+injection, where 1.5 ns into a window start it carries 125 uA against
+92 uA.
 
 At ss_cold
 ----------
@@ -71,6 +74,14 @@ only about 85 mV and every trial reads short. The flips make it worse:
 at ff_hot each inner flip lifts the held node by about 53 mV, where a
 window start takes 19 mV extra, and the four trial windows at code 32 add
 up to 10 mV.
+
+Fix tried
+---------
+Three attempts are recorded in their own notes (longer steering cascodes,
+the same with a stronger line boost, and a longer calibration flip). None
+of them is kept. A fix must mend the flips and the slope together, and
+even then the mux sharing at the sample and the closed gate in the first
+trial window leave about 38 mV of the deficit at tt.
 
 View
 ----
