@@ -5,9 +5,9 @@ Failure
 -------
 In the channel bench at tt every trial of the calibration read short of
 the comparator's threshold, so the search climbed to code 63 with the half
-step and an empty window then read 168 to 176 mV against 150. At ff_hot
-the search also ends at the top code, and an empty window reads 64 to
-82 mV.
+step and an empty window then read 168 to 176 mV against 150. At ss_cold
+the empty windows read 166 to 181 mV. At ff_hot the search also ends at
+the top code, and an empty window reads 63 to 83 mV.
 
 Cause at tt
 -----------
