@@ -6,7 +6,7 @@ nominal devices, at five crossings that the specification's ranges allow
 and that the locked corners do not cover. The crossings are in
 ``signoff/crossed/crossed.toml``; each run's log is
 ``build/crossed/CROSSING.BENCH.log``. The figures below are from one
-``make -j2 crossed`` on the circuits of the commit that holds this file,
+``make -j3 crossed`` on the circuits of the commit that holds this file,
 all from the schematic with the drawn input stage and splitter extracted.
 Where a row names temperatures (0, 27 and 70 C), the bench ran at each and
 the worst is given.
@@ -55,11 +55,11 @@ the worst is given.
      - ss_passives_low
      - ff_passives_high
    * - input_loop_phase_margin, deg, at least 55 (``input_loop``)
-     - 65.3
-     - 60.1
-     - 58.8
-     - 53.4 *
-     - 69.4
+     - 64.6
+     - 59.2
+     - 57.9
+     - 52.4 *
+     - 68.8
    * - input_loop_rest, mV, within 5 (``input_loop``)
      - 0.35
      - 0.67
@@ -73,41 +73,41 @@ the worst is given.
      - 0
      - 0
    * - range0..3_headroom, mV, at least 100 (``gain``)
-     - 115, 122, 142, 166
-     - 101, 116, 153, 124
-     - 204, 213, 234, 230
-     - 253, 257, 250, 284
-     - 94 *, 105, 157, 189
+     - 139, 146, 162, 170
+     - 95 *, 110, 148, 126
+     - 207, 216, 242, 231
+     - 269, 274, 260, 284
+     - 103, 114, 163, 191
    * - hold_cap_spread, %, at most 1 (``gain``)
-     - 0.19
-     - 0.20
-     - 0.14
-     - 0.18
-     - 0.16
+     - 0.44
+     - 5.71 *
+     - 0.13
+     - 0.30
+     - 0.15
    * - injection_margin, mV, at least 50 (``gain``)
-     - -29.1 *
-     - -3.1 *
-     - 47.2 *
-     - -11.6 *
-     - 33.6 *
+     - 128.2
+     - 129.7
+     - 261.7
+     - 160.0
+     - 242.6
    * - cancel_error, %, within 10 (``gain``)
-     - +32.4 *
-     - +19.0 *
-     - -3.9
-     - +5.3
-     - +0.4
+     - -1.1
+     - -3.5
+     - -6.4
+     - -3.8
+     - -3.6
    * - unit_saturation_margin, mV, at least 0 (``gain``)
-     - -65.2 *
-     - -95.4 *
-     - +44.7
-     - +84.3
-     - -76.9 *
+     - -35.2 *
+     - -94.8 *
+     - +56.4
+     - +110.5
+     - -60.9 *
    * - boundary_charge, %, within 1 (``boundary``)
-     - -11.5 *
-     - -13.3 *
-     - -9.9 *
-     - -12.9 *
-     - -7.1 *
+     - -12.5 *
+     - +17.8 *
+     - -10.6 *
+     - -14.4 *
+     - -8.8 *
    * - buffer_settling, mV, at most 0.9 (``settling``)
      - 0.094
      - 0.152
@@ -151,19 +151,23 @@ the calibration cancels for range 0.
 
 What failed
 -----------
-- The input loop's phase margin falls to 53.4 degrees at ss with low
+- The input loop's phase margin falls to 52.4 degrees at ss with low
   passives: lower MIM capacitance moves the loop's compensation. The locked
   corners do not reach it (ss_cold has high passives).
-- At 1.62 V (ss_hot_low, ff_hot_low) the held-side injection runs out of
-  headroom between vdd and the 1.35 V reset level: its sources leave
-  saturation (injection_margin negative), the standing share is no longer
-  cancelled (cancel_error +19 to +32%), and the units leave saturation at
-  77 pC.
-- Range 0's headroom at 77 pC drops to 94 mV and the units leave saturation
-  at ff with high passives.
+- At ff_hot_low (1.62 V, 70 C) the held-side injection's cascodes sit in
+  triode, because the bank lines ask for about 0.35 V across the sources
+  where vdd leaves 0.27 V above the reset level. Range 0's held nodes then
+  read 1.08 pF from the charge balance against 1.13 to 1.15 pF for the
+  others (hold_cap_spread 5.7%), and the boundary case reads +17.8%, where
+  every other crossing reads low. Range 0's headroom at 77 pC is 95 mV.
+- The units leave saturation at 77 pC at both low-supply crossings and at
+  ff with high passives, as at ff_hot.
 - One buffer device leaves saturation at ff_hot_low, 70 C.
-- boundary_charge and injection_margin miss everywhere, as at the locked
-  corners.
+- boundary_charge misses everywhere, as at the locked corners.
 
-None of these is mended yet. Each stands in ``signoff/pending`` under a
-key that starts ``crossed_``.
+Since the first run of these crossings, the held-side injection sources
+moved to W/L 8 with stronger bank lines, which brought injection_margin and
+cancel_error within their rows at every crossing, and the range clamps
+moved to an n+ diffusion offset, which brought range 0's headroom at ff with
+high passives back above 100 mV. None of the misses above is mended. Each
+stands in ``signoff/pending`` under a key that starts ``crossed_``.

@@ -292,23 +292,26 @@ commit that holds this table; the figures are in the README and the pending
 list. These covering rows still miss:
 
 - R23: the input loop regulates and keeps its margin at every locked corner
-  (58.8 degrees worst, ff_hot), but at the crossed corner ss with low
-  passives the margin is 53.4 degrees (``doc/crossed-corners.rst``).
-- R24: met (hold_cap_spread 0.11 to 0.13% at the three corners; every held
-  node 1.295 to 1.297 pF at tt).
-- R25: injection_margin misses at tt (10 mV) and ss_cold (-44 mV), and
-  cancel_error at ss_cold (+44.5%): at 1.62 V the held-side injection has
-  too little room below vdd.
-- R26: boundary_charge misses at every corner (-9.3% at tt); see the three
+  (57.9 degrees worst, ff_hot), but at the crossed corner ss with low
+  passives the margin is 52.4 degrees (``doc/crossed-corners.rst``).
+- R24: met (hold_cap_spread 0.11 to 0.20% at the three corners; every held
+  node 1.295 to 1.298 pF at tt). At the crossed corner ff_hot_low range 0's
+  held nodes read 5.7% below the others.
+- R25: injection_margin (65 mV worst, ss_cold) and cancel_error (-9.0%
+  worst, ff_hot) are met at the three corners since the held-side sources
+  went to W/L 8 with stronger bank lines (three notes on the injection
+  margin).
+- R26: boundary_charge misses at every corner (-11.0% at tt); see the three
   notes on the boundary charge.
-- R27: the calibration's four windows see every window's edges, but the
-  trim still lands high at tt, because the held node's discharge slows as
-  it falls (note on the calibration's discharge slope).
-- R28: cancel_error is met at tt (+2.5%) and ff_hot (-7.6%).
+- R27: the calibration's four windows see every window's edges, but four
+  trial windows still read about three use windows, so the trim lands high
+  at tt and ss_cold and low at ff_hot (the note on the calibration landing
+  high and three notes on the pedestal).
+- R28: cancel_error is met at the three corners.
 - R29: the calibration transient with 77 pC holds the anode within 117 mV
   of ``in`` at tt (``input_recovery``).
 - R30: the headroom rows are met at the three corners; the units' saturation
-  margin misses at ff_hot (-72 mV).
-- R31, R33: gain_ratio_1 to 3 miss; range 3 reads high at large charges,
-  and the worst samples are those whose standing share is least cancelled
-  (three notes on the gain ratios).
+  margin misses at ff_hot (-72.8 mV).
+- R31, R33: gain_ratio_1 to 3 miss (+15.9, +33.2 and +35.3% at three sigma
+  at tt); range 3 reads high at large charges (three notes on the gain
+  ratios).

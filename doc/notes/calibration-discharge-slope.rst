@@ -83,6 +83,18 @@ of them is kept. A fix must mend the flips and the slope together, and
 even then the mux sharing at the sample and the closed gate in the first
 trial window leave about 38 mV of the deficit at tt.
 
+Later circuit
+-------------
+The figures above are from the circuit before the range clamps moved to
+an n+ diffusion offset (the third attempt on range-0 linearity at
+ff_hot) and the held-side sources to W/L 8 (the third attempt on the
+injection margin). With both, the channel bench
+(``signoff sim signoff/homrex.toml channel --corner CORNER``) reads empty
+windows of 161 to 167 mV at tt, 144 to 151 mV at ss_cold and 123 to
+132 mV at ff_hot, outside the windows after 77 pC. The range-0 clamp at
+ff_hot now leaks 1.85 uA at rest. The breakdown of the deficit was not
+repeated on that circuit.
+
 View
 ----
 The channel figures and the channel copy are from the transistors with

@@ -39,8 +39,9 @@ ratio1, 2, 3 error                 +2.86,    +5.43,    +2.87,
 The operating-point check of the bench passed at every corner (``in``
 within 0.6 mV of ``vref``, both injection references within 0.2 mV of the
 sink's drain, ``pqb`` within 0.1 mV of ``pqon``). The other rows moved by
-at most 2 mV and 2.1 points against the sizes before. The change is kept,
-since it lifts both rows at every corner, but ss_cold still misses both.
+at most 2 mV and 2.1 points against the sizes before. The change was kept,
+since it lifts both rows at every corner, but ss_cold still missed both.
+The third attempt later took the sources to W/L 8 at the same gate area.
 
 At the crossed corners (``signoff sim signoff/crossed/crossed.toml gain
 --corner CORNER --samples 0``) the same circuit reads:

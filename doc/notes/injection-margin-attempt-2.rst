@@ -87,9 +87,8 @@ At the crossed corner ff_hot_low a scratch copy of the gain bench with
 this circuit (the crossed run's deck, steering netlist swapped) read
 hold_cap_spread 1.65% against 0.195% with the first attempt's circuit:
 range 0's held nodes read 1.150 and 1.147 pF against 1.163 to 1.166 pF
-for the others. The cause was not found in the time. The change was
-reverted for that reason, since the third attempt builds on it and shows
-the same.
+for the others. The cause was not found. The change is part of the
+circuit because the third attempt, which is kept, builds on it.
 
 View
 ----

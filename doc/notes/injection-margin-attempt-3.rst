@@ -70,17 +70,24 @@ sources' lower output resistance. The gain-ratio spread under mismatch
 was not run; at the same gate area a W/L 8 source has more current
 mismatch than a W/L 2 one.
 
-Why it was not kept
--------------------
-hold_cap_spread misses at ff_hot_low: range 0's held nodes read 1.088 and
-1.078 pF from the charge balance against 1.13 to 1.15 pF for the others,
-where the first attempt's circuit read 0.195% in a scratch copy of the
-same run. The second attempt's circuit already read 1.65% there. At
-ff_hot_low the bank lines ask for about 0.35 V across the sources, more
-than the 0.27 V that vdd leaves above vreset, so the cascodes into the
-held caps sit in triode. We suspect that the charge balance then misses part of the
-current into range 0's held nodes, but this was not checked. The circuit
-change was reverted to the first attempt's sizes.
+Fix kept, and what it costs at a crossed corner
+-----------------------------------------------
+The change is kept, because it meets both rows at the three locked
+corners. Under mismatch it also narrows the gain ratios: 30 samples of
+the gain bench at tt (``signoff sim signoff/homrex.toml gain --corner tt``)
+give +15.9, +33.2 and +35.3% at three sigma, against +21.8, +36.5 and
++41.2% with the sizes before the first attempt. In the channel bench the
+supply power at tt rose from 6.19 to 6.36 mW.
+
+It leaves a miss at the crossed corner ff_hot_low: hold_cap_spread reads
+6.45% there (0.195% with the first attempt's circuit), because range 0's
+held nodes read 1.088 and 1.078 pF from the charge balance against 1.13 to
+1.15 pF for the others. At ff_hot_low the bank lines ask for about 0.35 V
+across the sources, more than the 0.27 V that vdd leaves above vreset, so
+the cascodes into the held caps sit in triode. We suspect that the charge
+balance then misses part of the current into range 0's held nodes, but
+this was not checked. The miss stands in the pending list with the other
+crossed-corner misses.
 
 View
 ----

@@ -27,57 +27,60 @@ window reads 150 mV on range 0.
 Every figure below is from the transistors: the input stage and the
 128-unit splitter from their extracted layouts (capacitance only), every
 other block from its schematic with junction areas and estimated wire
-loads. Each was printed by `signoff sim signoff/homrex.toml BENCH --corner
-CORNER` (the gain ratios with the row's 30 mismatch samples) on the
-circuits of the commit that holds this file; the bench is named in each
-row. Rows not met stand in `signoff/pending` with their reasons and best
-figures. The channel calibrates within 34 periods at every corner, but the
-trim lands 20 to 25 mV high at tt and misses at the other two corners, and
-the first empty window after 77 pC reads high, so the function rows are
-not met.
+loads. Each was printed by `signoff run signoff/homrex.toml` (the benches
+`signoff sim signoff/homrex.toml BENCH --corner CORNER` run, the gain ratios
+with the row's 30 mismatch samples) on the circuits of the commit that holds
+this file; the bench is named in each row. Rows not met stand in
+`signoff/pending` with their reasons and best figures. The channel
+calibrates within 34 periods at every corner, but the trim lands 11 mV high
+at tt and 23 mV low at ff_hot, the first empty window after 77 pC reads
+high, and at ss_cold every charged window reads about 22% low, so the
+function rows are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (bad windows) | 0 | 2 | 5 | 6 | `channel` |
+| function_typical, function (bad windows) | 0 | 2 | 6 | 1 | `channel` |
 | calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
-| power | at most 7 mW at tt | 6.19 mW | 5.13 mW | 7.50 mW | `channel` |
-| pedestal (every empty window) | 145 to 155 mV | 170 to 255 mV | 174 to 312 mV | 64 to 82 mV | `channel` |
-| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +21.8, +36.5, +41.2% | | | `gain` |
-| gain ratios, nominal devices | | +3.05, +7.57, +25.85% | +6.82, +5.56, +15.84% | +2.84, +6.13, +36.99% | `gain` |
-| linearity | at most 1.8 mV | 0.73 mV | 0.77 mV | 2.58 mV | `linearity` |
+| power | at most 7 mW at tt | 6.36 mW | 5.28 mW | 7.69 mW | `channel` |
+| pedestal (every empty window) | 145 to 155 mV | 161 to 308 mV | 144 to 316 mV | 123 to 181 mV | `channel` |
+| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +15.9, +33.2, +35.3% | | | `gain` |
+| gain ratios, nominal devices | | +3.78, +7.64, +24.72% | +5.70, +2.28, +13.19% | +2.99, +9.53, +27.72% | `gain` |
+| linearity | at most 1.8 mV | 0.61 mV | 1.02 mV | 1.53 mV | `linearity` |
 | buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
-| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 61.7 deg | 65.3 deg | 58.8 deg | `input_loop` |
+| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.6 deg | 57.9 deg | `input_loop` |
 | buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
-| noise (stretch, estimate from .noise) | at most 1 mV | 5.0 mV | 4.7 mV | 5.2 mV | `noise` |
-| in_recovery (project row) | at most 50 uV | 14.8 mV | 26.0 mV | 16.0 mV | `input_recovery` |
-| boundary_charge (project row) | within 1% | -9.3% | -11.0% | -14.6% | `boundary` |
-| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 172, 179, 208, 241 mV | 170, 174, 137, 231 mV | 123, 136, 170, 138 mV | `gain` |
-| hold_cap_spread (project row) | at most 1% | 0.11% | 0.12% | 0.13% | `gain` |
-| injection_margin (project row) | at least 50 mV | 10.0 mV | -43.6 mV | 53.2 mV | `gain` |
-| cancel_error (project row) | within 10% | +2.5% | +44.5% | -7.6% | `gain` |
-| unit_saturation_margin (project row) | at least 0 mV | +6.9 mV | +19.3 mV | -72.0 mV | `gain` |
+| noise (stretch, estimate from .noise) | at most 1 mV | 5.1 mV | 4.7 mV | 5.4 mV | `noise` |
+| in_recovery (project row) | at most 50 uV | 17.8 mV | 27.3 mV | 21.2 mV | `input_recovery` |
+| boundary_charge (project row) | within 1% | -11.0% | -12.6% | -13.6% | `boundary` |
+| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 196, 224, 242 mV | 213, 216, 185, 232 mV | 115, 128, 164, 139 mV | `gain` |
+| hold_cap_spread (project row) | at most 1% | 0.20% | 0.15% | 0.11% | `gain` |
+| injection_margin (project row) | at least 50 mV | 202.6 mV | 65.1 mV | 289.1 mV | `gain` |
+| cancel_error (project row) | within 10% | -3.4% | +0.3% | -9.0% | `gain` |
+| unit_saturation_margin (project row) | at least 0 mV | +32.6 mV | +68.4 mV | -72.8 mV | `gain` |
 | input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
 | buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
 
 The drawn blocks have their own configurations: `signoff/input_stage.toml`
-(phase margin of the extracted input stage: 62.3, 65.8 and 59.5 degrees
+(phase margin of the extracted input stage: 61.5, 65.1 and 58.6 degrees
 worst at tt, ss_cold and ff_hot) and `signoff/splitter.toml` (charge to
-range 3 against range 0 from the extracted array, three sigma of 30
-samples: -2.0, -2.1 and -1.8% at tt, ss_cold and ff_hot, within 4%). The
-layouts are described in `doc/input-stage-layout.rst` and
-`doc/splitter-layout.rst`.
+range 3 against range 0 from the extracted array, within -2.0 and +2.0% at
+three sigma of 30 samples at tt). The layouts are described in
+`doc/input-stage-layout.rst` and `doc/splitter-layout.rst`.
 
 The channel bench at tt reads, window by window (mantissa drop below reset,
-nominal in brackets): empty 173 and 174 mV (150), 0.5 pC 347 mV (384),
-2.5 pC on range 1 293 mV (330), 12 pC on range 2 308 mV (361), 45 pC on
-range 3 302 mV (332), 77 pC on range 3 521 mV (566), then empty 257, 181
-and 180 mV (150). The model, the controller's own bench and its flow are
-not built yet, so their rows are not measured.
+nominal in brackets): empty 164 and 164 mV (150), 0.5 pC 332 mV (384),
+2.5 pC on range 1 290 mV (330), 12 pC on range 2 308 mV (361), 45 pC on
+range 3 301 mV (332), 77 pC on range 3 516 mV (566), then empty 310, 182
+and 170 mV (150). The nominal values take a 1 pF held node, so a charged
+window reads about 14% low at tt and 22% low at ss_cold. The model, the
+controller's own bench and its flow are not built yet, so their rows are
+not measured.
 
-Each held node measures 1.295 to 1.297 pF at tt in the gain bench, from a
-charge balance (known charge in, held drop out): the 1 pF cap_mim_m3_1
-plus the drains of its cascode slices, injection cascodes, reset switch,
-overflow detector and lift switch, equal on every range and bank.
+Each held node measures 1.295 to 1.298 pF at tt, 1.441 to 1.444 pF at
+ss_cold and 1.156 to 1.157 pF at ff_hot in the gain bench, from a charge
+balance (known charge in, held drop out): the 1 pF cap_mim_m3_1 at its
+corner plus the drains of its cascode slices, injection cascodes, reset
+switch, overflow detector and lift switch, equal on every range and bank.
 
 The front end reaches its operating point about 400 ns after the supply
 ramp starts (bias lines, `vref`, the injection gate lines), so `rst_n` must
