@@ -4,6 +4,8 @@ Homrex front end: input loop operating point, and loop gain at each current and 
 .include $ROOT/benches/input_loop_circuit.inc
 
 .control
+* KLU: the same margins as Sparse 1.3 in about 80% of the time
+option klu
 let vsupply = @vsup[dc]
 
 * operating point first: no margin is printed for a loop that is not at its level.
