@@ -9,6 +9,15 @@ margin fell at each hand-over between banks, and at rest the sources sat
 41 mV below the diode's drain voltage, as described in the note on the
 first attempt.
 
+Cause
+-----
+The bank line that turns on at a hand-over took about 3 ns to settle on its
+30 uA pull-up, and meanwhile the held-side sources left saturation at
+1.62 V. At rest the diode's cascode had its drain on ``pinj_hold``, not at
+the reset level where the held caps start, so the diode set the sources'
+current at the wrong drain voltage and the held-side injection came out
+about 1% low.
+
 Fix tried
 ---------
 Two changes in the held-side injection.

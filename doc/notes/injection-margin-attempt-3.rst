@@ -10,6 +10,12 @@ before the pulse in windows 17 to 24, where range 0's held cap stands up to
 second attempt), so only 0.17 V is left between vdd and the held cap for
 the source and its cascode.
 
+Cause
+-----
+At W/L 2 the sources need about 0.09 V of Vdsat at ss_cold and their
+cascodes, whose gate lines sit at a fixed level, need the rest, so with
+0.17 V left neither has room.
+
 Fix tried
 ---------
 The second attempt's circuit with three more changes in the held-side

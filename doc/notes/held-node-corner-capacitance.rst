@@ -1,0 +1,35 @@
+Charged windows read low at ss_cold
+===================================
+
+Failure
+-------
+In the channel bench at ss_cold every window with a charge reads 21 to 23%
+below the value that the nominal shares, a 1 pF held node and a 150 mV
+pedestal give (0.5 pC: 299 against 384 mV), so the function row counts five
+bad windows there besides the window after 77 pC. At tt the same windows
+read about 14% low and pass.
+
+Cause
+-----
+The gain bench's charge balance gives every held node 1.44 pF at ss_cold,
+1.30 pF at tt and 1.16 pF at ff_hot. The 1 pF ``cap_mim_m3_1`` moves with
+its corner, and about 0.3 pF comes on top from the devices on the node: the
+192 unshared drains of the held-side injection cascodes, the 64-finger
+steering slices and their dummies, the kick caps, the reset switch and the
+wire. Every node carries the same load, so the spread between nodes stays
+at 0.2% while the common value is 30 to 44% above 1 pF.
+
+Fix
+---
+None yet, and no attempt has been recorded. Folding the injection cascodes
+into fingers that share their drains would take about 70 fF off every node
+by estimate from their junction areas, which alone is not enough at
+ss_cold. The row stays in the pending list.
+
+View
+----
+Channel bench, ``signoff sim signoff/homrex.toml channel --corner ss_cold``,
+and gain bench, ``signoff sim signoff/homrex.toml gain --corner CORNER
+--samples 0``, from the run of the circuit that the README's table gives.
+The input stage and the splitter come from their extracted layouts
+(capacitance only), every other block from its schematic.

@@ -32,8 +32,9 @@ loads. Each was printed by `signoff run signoff/homrex.toml` (the benches
 with the row's 30 mismatch samples) on the circuits of the commit that holds
 this file; the bench is named in each row. Rows not met stand in
 `signoff/pending` with their reasons and best figures. The channel
-calibrates within 34 periods at every corner, but the trim lands 11 mV high
-at tt and 23 mV low at ff_hot, the first empty window after 77 pC reads
+calibrates within 34 periods at every corner, but an empty window reads
+161 to 167 mV at tt, 144 to 151 mV at ss_cold and 123 to 132 mV at ff_hot
+(outside the windows after 77 pC), the first empty window after 77 pC reads
 high, and at ss_cold every charged window reads about 22% low, so the
 function rows are not met.
 
