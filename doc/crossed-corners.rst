@@ -55,10 +55,10 @@ the worst is given.
      - ss_passives_low
      - ff_passives_high
    * - input_loop_phase_margin, deg, at least 55 (``input_loop``)
-     - 64.6
+     - 64.5
      - 59.2
      - 57.9
-     - 52.4 *
+     - 52.5 *
      - 68.8
    * - input_loop_rest, mV, within 5 (``input_loop``)
      - 0.35
@@ -73,41 +73,41 @@ the worst is given.
      - 0
      - 0
    * - range0..3_headroom, mV, at least 100 (``gain``)
-     - 139, 146, 162, 170
-     - 95 *, 110, 148, 126
-     - 207, 216, 242, 231
-     - 269, 274, 260, 284
-     - 103, 114, 163, 191
+     - 139, 146, 162, 161
+     - 95 (missed), 110, 146, 118
+     - 207, 217, 240, 215
+     - 269, 274, 269, 290
+     - 103, 114, 161, 183
    * - hold_cap_spread, %, at most 1 (``gain``)
-     - 0.44
-     - 5.71 *
+     - 5.48 *
+     - 19.0 *
+     - 0.16
      - 0.13
-     - 0.30
-     - 0.15
+     - 0.09
    * - injection_margin, mV, at least 50 (``gain``)
-     - 128.2
-     - 129.7
-     - 261.7
-     - 160.0
-     - 242.6
+     - 101.4
+     - 82.2
+     - 283.5
+     - 137.6
+     - 240.6
    * - cancel_error, %, within 10 (``gain``)
-     - -1.1
-     - -3.5
-     - -6.4
-     - -3.8
      - -3.6
+     - -2.2
+     - -0.1
+     - -9.0
+     - +0.4
    * - unit_saturation_margin, mV, at least 0 (``gain``)
-     - -35.2 *
-     - -94.8 *
-     - +56.4
-     - +110.5
-     - -60.9 *
+     - -35.4 *
+     - -94.2 *
+     - +56.8
+     - +110.6
+     - -60.6 *
    * - boundary_charge, %, within 1 (``boundary``)
-     - -12.5 *
-     - +17.8 *
-     - -10.6 *
-     - -14.4 *
-     - -8.8 *
+     - -12.8 *
+     - +14.5 *
+     - -10.4 *
+     - -14.8 *
+     - -8.9 *
    * - buffer_settling, mV, at most 0.9 (``settling``)
      - 0.094
      - 0.152
@@ -151,15 +151,17 @@ the calibration cancels for range 0.
 
 What failed
 -----------
-- The input loop's phase margin falls to 52.4 degrees at ss with low
+- The input loop's phase margin falls to 52.5 degrees at ss with low
   passives: lower MIM capacitance moves the loop's compensation. The locked
   corners do not reach it (ss_cold has high passives).
-- At ff_hot_low (1.62 V, 70 C) the held-side injection's cascodes sit in
-  triode, because the bank lines ask for about 0.35 V across the sources
-  where vdd leaves 0.27 V above the reset level. Range 0's held nodes then
-  read 1.08 pF from the charge balance against 1.13 to 1.15 pF for the
-  others (hold_cap_spread 5.7%), and the boundary case reads +17.8%, where
-  every other crossing reads low. Range 0's headroom at 77 pC is 95 mV.
+- At both hot low-supply crossings (1.62 V, 70 C) the held-side injection's
+  cascodes pass their current in triode, because vdd leaves only 0.27 V
+  above the reset level for the sources and the cascodes. Range 0's held
+  nodes then read low from the charge balance against the others:
+  0.89 to 0.91 pF against 1.03 to 1.09 pF at ff_hot_low (hold_cap_spread
+  19.0%), 1.29 to 1.30 pF against 1.34 to 1.37 pF at ss_hot_low (5.5%). The
+  boundary case reads +14.5% at ff_hot_low, where every other crossing reads
+  low, and range 0's headroom at 77 pC is 95 mV there.
 - The units leave saturation at 77 pC at both low-supply crossings and at
   ff with high passives, as at ff_hot.
 - One buffer device leaves saturation at ff_hot_low, 70 C.
@@ -169,5 +171,11 @@ Since the first run of these crossings, the held-side injection sources
 moved to W/L 8 with stronger bank lines, which brought injection_margin and
 cancel_error within their rows at every crossing, and the range clamps
 moved to an n+ diffusion offset, which brought range 0's headroom at ff with
-high passives back above 100 mV. None of the misses above is mended. Each
-stands in ``signoff/pending`` under a key that starts ``crossed_``.
+high passives back above 100 mV. The held-side cascodes then went to narrow
+shared-drain fingers at L = 0.35 for the held node's capacitance (the first
+function attempt): the spread at ff_hot_low grew from 5.7 to 19.0%, and
+ss_hot_low, 0.44% before, now misses too. Wider fingers of the same length
+(W = 0.7) made it worse in a scratch run (24.8% at ff_hot_low, 8.9% at
+ss_hot_low, and 1.57% at ss_cold, where the row holds). None of the misses
+above is mended. Each stands in ``signoff/pending`` under a key that starts
+``crossed_``.

@@ -21,10 +21,15 @@ at 0.2% while the common value is 30 to 44% above 1 pF.
 
 Fix
 ---
-None yet, and no attempt has been recorded. Folding the injection cascodes
-into fingers that share their drains would take about 70 fF off every node
-by estimate from their junction areas, which alone is not enough at
-ss_cold. The row stays in the pending list.
+Three recorded attempts (the three notes on the function row at ss_cold).
+The first folded the held-side injection cascodes into W=0.42 fingers that
+share their drains, which took the node to 1.36 pF at ss_cold (1.23 pF at
+tt, 1.10 pF at ff_hot) and left one charged window bad there, 0.5 pC on
+range 0. The second cut the charge that the range nodes keep, and the third
+was reverted. That window still reads 22% low: the MIM at its high corner
+alone is 12% above 1 pF, the node carries about 0.24 pF of drains, pads and
+wire besides, and the pedestal lands at 135 mV after calibration. The row
+stays in the pending list with its best figure.
 
 View
 ----

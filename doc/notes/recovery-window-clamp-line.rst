@@ -13,11 +13,14 @@ before, where the trim had landed far low.
 
 Cause
 -----
-Not isolated. The change tripled the clamp gates and the coupling cap
-``Cgl`` (4 to 12 pF) and made ``Rdel`` about 2.9 kohm instead of 2.5, so the
-clamp-gate line ``gc`` recovers from a large pulse about three and a half
-times slower. We suspect that ``gc`` is still off its level in the next
-window, but the line was not probed.
+Not isolated by a run of the window itself. The change tripled the clamp
+gates and the coupling cap ``Cgl`` (4 to 12 pF) and made ``Rdel`` about
+2.9 kohm instead of 2.5. The note on range-node charge later found that an
+overflowed range node sits about 0.1 V low on its clamp and climbs back
+with charge from the cap that starts the next window, and the wider clamp
+is half of range 0's node capacitance (1.2 of about 2.4 pF), which fits the
+rise. The third function attempt raised the clamp gate 60 mV and the window
+at ss_cold fell from 317 to 244 mV, though at a cost that ruled it out.
 
 Fix
 ---
