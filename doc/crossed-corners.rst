@@ -73,41 +73,41 @@ the worst is given.
      - 0
      - 0
    * - range0..3_headroom, mV, at least 100 (``gain``)
-     - 139, 146, 162, 161
-     - 95 (missed), 110, 146, 118
-     - 207, 217, 240, 215
-     - 269, 274, 269, 290
-     - 103, 114, 161, 183
+     - 139, 146, 159, 163
+     - 95 (missed), 109, 146, 119
+     - 207, 216, 242, 215
+     - 269, 273, 260, 294
+     - 103, 114, 166, 184
    * - hold_cap_spread, %, at most 1 (``gain``)
-     - 5.48 *
-     - 19.0 *
-     - 0.16
-     - 0.13
-     - 0.09
+     - 0.50
+     - 7.01 *
+     - 0.27
+     - 0.22
+     - 0.17
    * - injection_margin, mV, at least 50 (``gain``)
-     - 101.4
-     - 82.2
-     - 283.5
-     - 137.6
-     - 240.6
+     - 115.8
+     - 116.0
+     - 258.0
+     - 145.6
+     - 231.8
    * - cancel_error, %, within 10 (``gain``)
+     - -1.0
      - -3.6
-     - -2.2
-     - -0.1
-     - -9.0
-     - +0.4
+     - -6.6
+     - -3.7
+     - -3.9
    * - unit_saturation_margin, mV, at least 0 (``gain``)
-     - -35.4 *
+     - -36.2 *
      - -94.2 *
-     - +56.8
+     - +56.9
      - +110.6
      - -60.6 *
    * - boundary_charge, %, within 1 (``boundary``)
-     - -12.8 *
-     - +14.5 *
+     - -12.4 *
+     - -12.7 *
      - -10.4 *
      - -14.8 *
-     - -8.9 *
+     - -8.1 *
    * - buffer_settling, mV, at most 0.9 (``settling``)
      - 0.094
      - 0.152
@@ -154,14 +154,11 @@ What failed
 - The input loop's phase margin falls to 52.5 degrees at ss with low
   passives: lower MIM capacitance moves the loop's compensation. The locked
   corners do not reach it (ss_cold has high passives).
-- At both hot low-supply crossings (1.62 V, 70 C) the held-side injection's
-  cascodes pass their current in triode, because vdd leaves only 0.27 V
-  above the reset level for the sources and the cascodes. Range 0's held
-  nodes then read low from the charge balance against the others:
-  0.89 to 0.91 pF against 1.03 to 1.09 pF at ff_hot_low (hold_cap_spread
-  19.0%), 1.29 to 1.30 pF against 1.34 to 1.37 pF at ss_hot_low (5.5%). The
-  boundary case reads +14.5% at ff_hot_low, where every other crossing reads
-  low, and range 0's headroom at 77 pC is 95 mV there.
+- At ff_hot_low (1.62 V, 70 C) the held-side injection's cascodes pass
+  their current in triode, because vdd leaves only 0.27 V above the reset
+  level for the sources and the cascodes. Range 0's held nodes then read
+  1.07 to 1.08 pF from the charge balance against 1.12 to 1.15 pF for the
+  others (hold_cap_spread 7.0%), and range 0's headroom at 77 pC is 95 mV.
 - The units leave saturation at 77 pC at both low-supply crossings and at
   ff with high passives, as at ff_hot.
 - One buffer device leaves saturation at ff_hot_low, 70 C.
@@ -171,11 +168,10 @@ Since the first run of these crossings, the held-side injection sources
 moved to W/L 8 with stronger bank lines, which brought injection_margin and
 cancel_error within their rows at every crossing, and the range clamps
 moved to an n+ diffusion offset, which brought range 0's headroom at ff with
-high passives back above 100 mV. The held-side cascodes then went to narrow
-shared-drain fingers at L = 0.35 for the held node's capacitance (the first
-function attempt): the spread at ff_hot_low grew from 5.7 to 19.0%, and
-ss_hot_low, 0.44% before, now misses too. Wider fingers of the same length
-(W = 0.7) made it worse in a scratch run (24.8% at ff_hot_low, 8.9% at
-ss_hot_low, and 1.57% at ss_cold, where the row holds). None of the misses
-above is mended. Each stands in ``signoff/pending`` under a key that starts
-``crossed_``.
+high passives back above 100 mV. The steering slices then went to
+L = 0.25 (the second function attempt); the held-node spread at ff_hot_low
+went from 5.7 to 7.0% with it, and the boundary case there from +17.8 to
+-12.7%. Narrow shared-drain held-side cascodes (the first function attempt,
+reverted) had made that spread 19.0% and put ss_hot_low at 5.5%. None of
+the misses above is mended. Each stands in ``signoff/pending`` under a key
+that starts ``crossed_``.

@@ -293,25 +293,30 @@ list. These covering rows still miss:
 
 - R23: the input loop regulates and keeps its margin at every locked corner
   (57.9 degrees worst, ff_hot), but at the crossed corner ss with low
-  passives the margin is 52.4 degrees (``doc/crossed-corners.rst``).
+  passives the margin is 52.5 degrees (``doc/crossed-corners.rst``).
 - R24: met (hold_cap_spread 0.11 to 0.20% at the three corners; every held
   node 1.295 to 1.298 pF at tt). At the crossed corner ff_hot_low range 0's
-  held nodes read 5.7% below the others.
-- R25: injection_margin (65 mV worst, ss_cold) and cancel_error (-9.0%
+  held nodes read 7.0% below the others. At ss_cold every node is
+  1.44 pF, so the channel's charged windows read about 22% low there (the
+  three notes on the function row).
+- R25: injection_margin (51.7 mV worst, ss_cold) and cancel_error (-9.2%
   worst, ff_hot) are met at the three corners since the held-side sources
   went to W/L 8 with stronger bank lines (three notes on the injection
   margin).
-- R26: boundary_charge misses at every corner (-11.0% at tt); see the three
-  notes on the boundary charge.
+- R26: boundary_charge misses at every corner (-10.9% at tt, -16.4% at
+  ss_cold); see the three notes on the boundary charge.
 - R27: the calibration's four windows see every window's edges, but four
   trial windows still read about three use windows, so the trim lands high
-  at tt and ss_cold and low at ff_hot (the note on the calibration landing
+  at tt and low at ss_cold and ff_hot (the note on the calibration landing
   high and three notes on the pedestal).
 - R28: cancel_error is met at the three corners.
 - R29: the calibration transient with 77 pC holds the anode within 117 mV
   of ``in`` at tt (``input_recovery``).
 - R30: the headroom rows are met at the three corners; the units' saturation
-  margin misses at ff_hot (-72.8 mV).
-- R31, R33: gain_ratio_1 to 3 miss (+15.9, +33.2 and +35.3% at three sigma
-  at tt); range 3 reads high at large charges (three notes on the gain
-  ratios).
+  margin misses at ff_hot (-72.6 mV).
+- R31, R33: gain_ratio_1 to 3 miss (+14.2, +29.2 and +28.9% at three sigma at tt); range 3
+  reads high at large charges (three notes on the gain ratios). Much of the
+  nominal error was charge that a range node keeps as it follows its held
+  cap through the slice, largest on range 0 (the note on range-node
+  charge); slices at L = 0.25 took the nominal errors at tt from +3.8,
+  +7.6 and +24.7% to +0.9, +4.6 and +18.9%.

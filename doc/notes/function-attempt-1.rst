@@ -67,7 +67,21 @@ window 2, 0.5 pC on range 0, which reads 293.9 mV against 384.4 mV (23.5%
 low): the pedestal right after calibration lands at 140 mV, and the window
 takes 151 mV of signal where the gain bench's range-0 slope at the same
 corner gives 173 mV. The other bad window at ss_cold is the first empty
-window after 77 pC (in_recovery). The change is kept.
+window after 77 pC (in_recovery).
+
+The change was kept at first, and the second and third attempts were made
+on top of it. A full ``make test`` then read the range-0 linearity at
+ss_cold at 2.44 mV against its 1.8 mV limit, and a scratch run of the
+``linearity`` bench at ss_cold gave 2.81 mV with these cascodes and the
+first attempt's slices, against 1.02 mV with the W=1 L=0.5 fingers. The
+narrow fingers pass their current in triode near the top of the window at
+1.62 V, so the injection into the cap changes over the first tens of
+millivolts of its fall. At the crossings with 1.62 V and 70 C the held-node
+spread also grew (5.7 to 19.0% at ff_hot_low, 0.44 to 5.5% at
+ss_hot_low), and wider fingers at L=0.35 (W=0.7) made it worse (24.8 and
+8.9%, and 1.57% at ss_cold). The change was reverted: the held-side
+cascodes are again unshared W=1 L=0.5 fingers and the held node is 1.44 pF
+at ss_cold.
 
 View
 ----

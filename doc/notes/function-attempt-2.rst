@@ -49,6 +49,32 @@ still reads 22% low. The first empty window after 77 pC still reads about
 315 mV. The nominal ratio errors and the range-0 linearity improve at both
 corners, which the note on range-node charge predicts.
 
+These runs were made with the first attempt's held-side cascodes. When that
+attempt was reverted (its note), the slices were kept on the W=1 L=0.5
+cascodes, and the same benches gave:
+
+=======  ==========================  ================  ================
+Corner   Figure                      before attempts   slices kept
+=======  ==========================  ================  ================
+tt       nominal ratio errors        3.8/7.6/24.7%     0.9/4.6/18.9%
+ss_cold  nominal ratio errors        5.7/2.3/13.2%     3.6/-1.6/11.1%
+ff_hot   nominal ratio errors        3.0/9.5/27.7%     -2.5/3.7/15.7%
+tt       range-0 linearity           0.61 mV           0.23 mV
+ss_cold  range-0 linearity           1.02 mV           0.40 mV
+ff_hot   range-0 linearity           1.53 mV           0.90 mV
+ss_cold  injection margin            65.1 mV           51.7 mV
+ff_hot   cancel error                -9.0%             -9.2%
+=======  ==========================  ================  ================
+
+The channel bench on this circuit counts one bad window at tt (the first
+empty window after 77 pC, 313.5 mV; the one after it now reads 172 mV and
+passes), six at ss_cold (every charged window 21 to 23% low on the 1.44 pF
+node, window 2 at 304.9 mV against 307.5 mV needed, and the window after
+77 pC) and one at ff_hot, where the trim lands the empty windows at 103 to
+119 mV and one reads 108.6 mV; the window after 77 pC reads 115.5 mV there.
+
+The change is kept.
+
 View
 ----
 The input stage and the splitter come from their extracted layouts

@@ -18,7 +18,8 @@ much less.
 
 Result
 ------
-On the circuit of the second attempt, ``signoff sim signoff/homrex.toml
+On the circuit of the second attempt, with the first attempt's held-side
+cascodes still in, ``signoff sim signoff/homrex.toml
 CHANNEL-OR-BENCH --corner CORNER`` (gain with ``--samples 0``):
 
 =======  ==========================  ==============  ==============

@@ -23,13 +23,13 @@ Fix
 ---
 Three recorded attempts (the three notes on the function row at ss_cold).
 The first folded the held-side injection cascodes into W=0.42 fingers that
-share their drains, which took the node to 1.36 pF at ss_cold (1.23 pF at
-tt, 1.10 pF at ff_hot) and left one charged window bad there, 0.5 pC on
-range 0. The second cut the charge that the range nodes keep, and the third
-was reverted. That window still reads 22% low: the MIM at its high corner
-alone is 12% above 1 pF, the node carries about 0.24 pF of drains, pads and
-wire besides, and the pedestal lands at 135 mV after calibration. The row
-stays in the pending list with its best figure.
+share their drains, which took the node to 1.36 pF at ss_cold and left one
+charged window bad there, but it broke the range-0 linearity at ss_cold and
+was reverted. The second cut the charge that the range nodes keep and is
+kept; window 2 at ss_cold now reads 304.9 mV against the 307.5 mV that 20%
+allows. The third was reverted. The node is 1.44 pF at ss_cold again: the
+MIM at its high corner alone is 12% above 1 pF, and the node carries about
+0.3 pF of drains, pads and wire besides. The row stays in the pending list.
 
 View
 ----

@@ -33,31 +33,31 @@ with the row's 30 mismatch samples) on the circuits of the commit that holds
 this file; the bench is named in each row. Rows not met stand in
 `signoff/pending` with their reasons and best figures. The channel
 calibrates within 34 periods at every corner, but an empty window reads
-161 to 167 mV at tt, 144 to 151 mV at ss_cold and 123 to 132 mV at ff_hot
-(outside the windows after 77 pC), the first empty window after 77 pC reads
-high, and at ss_cold every charged window reads about 22% low, so the
-function rows are not met.
+162 to 172 mV at tt, 139 to 154 mV at ss_cold and 103 to 119 mV at ff_hot
+(outside the first window after 77 pC), the first empty window after 77 pC
+reads high at tt and ss_cold, and at ss_cold every charged window reads
+about 22% low on its 1.44 pF held node, so the function rows are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (bad windows) | 0 | 2 | 6 | 1 | `channel` |
+| function_typical, function (bad windows) | 0 | 1 | 6 | 1 | `channel` |
 | calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
-| power | at most 7 mW at tt | 6.36 mW | 5.28 mW | 7.69 mW | `channel` |
-| pedestal (every empty window) | 145 to 155 mV | 161 to 308 mV | 144 to 316 mV | 123 to 181 mV | `channel` |
-| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +15.9, +33.2, +35.3% | | | `gain` |
-| gain ratios, nominal devices | | +3.78, +7.64, +24.72% | +5.70, +2.28, +13.19% | +2.99, +9.53, +27.72% | `gain` |
-| linearity | at most 1.8 mV | 0.61 mV | 1.02 mV | 1.53 mV | `linearity` |
+| power | at most 7 mW at tt | 6.36 mW | 5.24 mW | 7.65 mW | `channel` |
+| pedestal (every empty window) | 145 to 155 mV | 162 to 312 mV | 138 to 313 mV | 103 to 119 mV | `channel` |
+| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +14.2, +29.2, +28.9% | | | `gain` |
+| gain ratios, nominal devices | | +0.91, +4.64, +18.86% | +3.56, -1.60, +11.06% | -2.45, +3.74, +15.69% | `gain` |
+| linearity | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
 | buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
 | input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.6 deg | 57.9 deg | `input_loop` |
 | buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
 | noise (stretch, estimate from .noise) | at most 1 mV | 5.1 mV | 4.7 mV | 5.4 mV | `noise` |
-| in_recovery (project row) | at most 50 uV | 17.8 mV | 27.3 mV | 21.2 mV | `input_recovery` |
-| boundary_charge (project row) | within 1% | -11.0% | -12.6% | -13.6% | `boundary` |
-| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 196, 224, 242 mV | 213, 216, 185, 232 mV | 115, 128, 164, 139 mV | `gain` |
+| in_recovery (project row) | at most 50 uV | 17.9 mV | 27.3 mV | 21.3 mV | `input_recovery` |
+| boundary_charge (project row) | within 1% | -10.9% | -16.4% | -12.0% | `boundary` |
+| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 196, 222, 245 mV | 213, 216, 184, 224 mV | 115, 128, 170, 141 mV | `gain` |
 | hold_cap_spread (project row) | at most 1% | 0.20% | 0.15% | 0.11% | `gain` |
-| injection_margin (project row) | at least 50 mV | 202.6 mV | 65.1 mV | 289.1 mV | `gain` |
-| cancel_error (project row) | within 10% | -3.4% | +0.3% | -9.0% | `gain` |
-| unit_saturation_margin (project row) | at least 0 mV | +32.6 mV | +68.4 mV | -72.8 mV | `gain` |
+| injection_margin (project row) | at least 50 mV | 189.7 mV | 51.7 mV | 278.3 mV | `gain` |
+| cancel_error (project row) | within 10% | -3.4% | +0.3% | -9.2% | `gain` |
+| unit_saturation_margin (project row) | at least 0 mV | +32.7 mV | +69.3 mV | -72.6 mV | `gain` |
 | input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
 | buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
 
@@ -69,13 +69,13 @@ three sigma of 30 samples at tt). The layouts are described in
 `doc/input-stage-layout.rst` and `doc/splitter-layout.rst`.
 
 The channel bench at tt reads, window by window (mantissa drop below reset,
-nominal in brackets): empty 164 and 164 mV (150), 0.5 pC 332 mV (384),
-2.5 pC on range 1 290 mV (330), 12 pC on range 2 308 mV (361), 45 pC on
-range 3 301 mV (332), 77 pC on range 3 516 mV (566), then empty 310, 182
+nominal in brackets): empty 165 and 166 mV (150), 0.5 pC 350 mV (384),
+2.5 pC on range 1 295 mV (330), 12 pC on range 2 310 mV (361), 45 pC on
+range 3 302 mV (332), 77 pC on range 3 517 mV (566), then empty 314, 175
 and 170 mV (150). The nominal values take a 1 pF held node, so a charged
-window reads about 14% low at tt and 22% low at ss_cold. The model, the
-controller's own bench and its flow are not built yet, so their rows are
-not measured.
+window reads about 9 to 14% low at tt and 21 to 23% low at ss_cold. The
+model, the controller's own bench and its flow are not built yet, so their
+rows are not measured.
 
 Each held node measures 1.295 to 1.298 pF at tt, 1.441 to 1.444 pF at
 ss_cold and 1.156 to 1.157 pF at ff_hot in the gain bench, from a charge
@@ -102,10 +102,13 @@ only the anode charge and the pedestal that the DAC sets.
 
 The steering cascodes sit on gate lines that are PMOS source followers of
 the units' gate line, so every range node stays a fixed step above `in` at
-any current. A cap that overflows is flagged by a detector and lifted back
-to the reset level in the second half of its window, so its range node is
-restored before the other bank takes over; the flag counts as an overflow
-in the range decision.
+any current. The slices are L = 0.25 devices, so a range node moves only
+a few millivolts as the held cap falls and keeps little of the window's
+charge (the design note "Range-node charge follows the held cap"). A cap
+that overflows is flagged by a detector and lifted back to the reset level
+in the second half of its window, so its range node is restored before the
+other bank takes over; the flag counts as an overflow in the range
+decision.
 
 | Time after the clock rise | Event |
 |---|---|
