@@ -21,10 +21,15 @@ at 0.2% while the common value is 30 to 44% above 1 pF.
 
 Fix
 ---
-None yet, and no attempt has been recorded. Folding the injection cascodes
-into fingers that share their drains would take about 70 fF off every node
-by estimate from their junction areas, which alone is not enough at
-ss_cold. The row stays in the pending list.
+Three recorded attempts (the three notes on the function row at ss_cold).
+The first folded the held-side injection cascodes into W=0.42 fingers that
+share their drains, which took the node to 1.36 pF at ss_cold and left one
+charged window bad there, but it broke the range-0 linearity at ss_cold and
+was reverted. The second cut the charge that the range nodes keep and is
+kept; window 2 at ss_cold now reads 304.9 mV against the 307.5 mV that 20%
+allows. The third was reverted. The node is 1.44 pF at ss_cold again: the
+MIM at its high corner alone is 12% above 1 pF, and the node carries about
+0.3 pF of drains, pads and wire besides. The row stays in the pending list.
 
 View
 ----
