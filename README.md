@@ -48,9 +48,9 @@ about 22% low on its 1.44 pF held node, so the function rows are not met.
 | gain ratios, nominal devices | | +0.91, +4.64, +18.86% | +3.56, -1.60, +11.06% | -2.45, +3.74, +15.69% | `gain` |
 | linearity | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
 | buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
-| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.6 deg | 57.9 deg | `input_loop` |
+| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.5 deg | 57.9 deg | `input_loop` |
 | buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
-| noise (stretch, estimate from .noise) | at most 1 mV | 5.1 mV | 4.7 mV | 5.4 mV | `noise` |
+| noise (stretch, estimate from .noise) | at most 1 mV | 5.2 mV | 4.7 mV | 5.5 mV | `noise` |
 | in_recovery (project row) | at most 50 uV | 17.9 mV | 27.3 mV | 21.3 mV | `input_recovery` |
 | boundary_charge (project row) | within 1% | -10.9% | -16.4% | -12.0% | `boundary` |
 | range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 196, 222, 245 mV | 213, 216, 184, 224 mV | 115, 128, 170, 141 mV | `gain` |
