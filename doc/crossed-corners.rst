@@ -6,7 +6,7 @@ nominal devices, at five crossings that the specification's ranges allow
 and that the locked corners do not cover. The crossings are in
 ``signoff/crossed/crossed.toml``; each run's log is
 ``build/crossed/CROSSING.BENCH.log``. The figures below are from one
-``make -j3 crossed`` on the circuits of the commit that holds this file,
+``make -j2 crossed`` on the circuits of the commit that holds this file,
 all from the schematic with the drawn input stage and splitter extracted.
 Where a row names temperatures (0, 27 and 70 C), the bench ran at each and
 the worst is given.

@@ -47,7 +47,7 @@ tt       pedestal                    161 to 308 mV   166 to 322 mV
 ss_cold  held node                   1.443 pF        1.363 pF
 ss_cold  injection margin            65.1 mV         75.1 mV
 ss_cold  cancel error                +0.3%           -4.4%
-ss_cold  nominal ratio errors        5.7/2.3/13.2%   5.4/2.3/13.3%
+ss_cold  nominal ratio errors        5.7/2.3/13.2%   6.1/3.0/14.2%
 ss_cold  channel bad windows         6               2
 ss_cold  pedestal                    144 to 316 mV   140 to 316 mV
 ff_hot   held node                   1.157 pF        1.097 pF
@@ -59,8 +59,8 @@ ff_hot   pedestal                    123 to 181 mV   137 to 201 mV
 =======  ==========================  ==============  ==============
 
 The gain ratios at tt from 30 samples moved from +15.9/+33.2/+35.3% to
-+16.8/+34.0/+36.4% at three sigma. Every held node still matches the others
-within 0.1%.
++16.8/+34.0/+36.4% at three sigma. The eight held nodes spread by 0.10% at
+tt, 0.71% at ss_cold and 0.07% at ff_hot (0.15% at ss_cold before).
 
 At ss_cold four of the five charged windows now pass. The one left is
 window 2, 0.5 pC on range 0, which reads 293.9 mV against 384.4 mV (23.5%

@@ -28,7 +28,7 @@ Result
 =======  ==========================  ==============  =====  ==============
 Corner   Figure                      attempt 1       L=0.2  L=0.25
 =======  ==========================  ==============  =====  ==============
-ss_cold  nominal ratio errors, %     5.4/2.3/13.3    4.0/   3.5/-1.7/11.8
+ss_cold  nominal ratio errors, %     6.1/3.0/14.2    4.0/   3.5/-1.7/11.8
                                                      -0.9/
                                                      12.8
 ss_cold  injection margin, mV        75.1            63.9   58.3
@@ -39,9 +39,12 @@ ss_cold  channel bad windows         2               2      2
 ff_hot   nominal ratio errors, %     3.3/10.6/29.1   1.3/   -1.8/4.4/16.3
                                                      7.8/
                                                      22.1
-ff_hot   range-0 linearity, mV       1.53            0.80   0.48
+ff_hot   range-0 linearity, mV       1.53 (a)        0.80   0.48
 ff_hot   range-0 headroom, mV        115.3           115.3  115.3
 =======  ==========================  ==============  =====  ==============
+
+(a) Measured before the first attempt; the linearity bench at ff_hot was not
+run on it.
 
 Window 2 now takes 165 mV of signal against 151 mV, but the trim lands the
 pedestal 6 mV lower after calibration, so the window gains only 5.6 mV and

@@ -33,7 +33,7 @@ with the row's 30 mismatch samples) on the circuits of the commit that holds
 this file; the bench is named in each row. Rows not met stand in
 `signoff/pending` with their reasons and best figures. The channel
 calibrates within 34 periods at every corner, but an empty window reads
-162 to 172 mV at tt, 139 to 154 mV at ss_cold and 103 to 119 mV at ff_hot
+162 to 172 mV at tt, 138 to 154 mV at ss_cold and 103 to 119 mV at ff_hot
 (outside the first window after 77 pC), the first empty window after 77 pC
 reads high at tt and ss_cold, and at ss_cold every charged window reads
 about 22% low on its 1.44 pF held node, so the function rows are not met.
