@@ -69,7 +69,7 @@ channel: netlist rtl
 # Crossed corners, outside CI: each block's shortest bench once, nominal devices, at each
 # crossing of signoff/crossed/crossed.toml; logs in build/crossed/
 CROSSED_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
-CROSSED_BENCHES := input_loop gain boundary settling buffer_loop comparator drivers
+CROSSED_BENCHES := input_loop gain boundary settling buffer_loop comparator comparator_flip drivers
 CROSSED_LOGS := $(foreach c,$(CROSSED_CORNERS),$(foreach b,$(CROSSED_BENCHES),build/crossed/$(c).$(b).log))
 
 crossed: $(CROSSED_LOGS)

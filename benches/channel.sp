@@ -1,4 +1,4 @@
-* Homrex channel bench: start-up, calibration, one charge a range, 77 pC, empty windows
+* Homrex channel bench: start-up, calibration, one charge a range, a range-0 seam, 77 pC, empty windows
 
 .include $ROOT/spice/frontend.spice
 .include $ROOT/spice/controller_cosim.spice
@@ -10,6 +10,9 @@
 .param tfirst = 1400n
 .param tcal = 650n
 .param q2 = 0.5p
+* just past the top of range 0: its held node ends 20 to 80 mV past vthr,
+* where range 1 must take over
+.param qs = 1.3p
 .param q3 = 2.5p
 .param q4 = 12p
 .param q5 = 45p
@@ -38,10 +41,11 @@ canode anode 0 10p
 ianode anode 0 pwl(0 0
 + {tcal+5.5n} 0 {tcal+7.5n} {q6/10n} {tcal+15.5n} {q6/10n} {tcal+17.5n} 0
 + {tfirst+2*tperiod+5.5n} 0 {tfirst+2*tperiod+7.5n} {q2/10n} {tfirst+2*tperiod+15.5n} {q2/10n} {tfirst+2*tperiod+17.5n} 0
-+ {tfirst+3*tperiod+5.5n} 0 {tfirst+3*tperiod+7.5n} {q3/10n} {tfirst+3*tperiod+15.5n} {q3/10n} {tfirst+3*tperiod+17.5n} 0
-+ {tfirst+4*tperiod+5.5n} 0 {tfirst+4*tperiod+7.5n} {q4/10n} {tfirst+4*tperiod+15.5n} {q4/10n} {tfirst+4*tperiod+17.5n} 0
-+ {tfirst+5*tperiod+5.5n} 0 {tfirst+5*tperiod+7.5n} {q5/10n} {tfirst+5*tperiod+15.5n} {q5/10n} {tfirst+5*tperiod+17.5n} 0
-+ {tfirst+6*tperiod+5.5n} 0 {tfirst+6*tperiod+7.5n} {q6/10n} {tfirst+6*tperiod+15.5n} {q6/10n} {tfirst+6*tperiod+17.5n} 0)
++ {tfirst+3*tperiod+5.5n} 0 {tfirst+3*tperiod+7.5n} {qs/10n} {tfirst+3*tperiod+15.5n} {qs/10n} {tfirst+3*tperiod+17.5n} 0
++ {tfirst+4*tperiod+5.5n} 0 {tfirst+4*tperiod+7.5n} {q3/10n} {tfirst+4*tperiod+15.5n} {q3/10n} {tfirst+4*tperiod+17.5n} 0
++ {tfirst+5*tperiod+5.5n} 0 {tfirst+5*tperiod+7.5n} {q4/10n} {tfirst+5*tperiod+15.5n} {q4/10n} {tfirst+5*tperiod+17.5n} 0
++ {tfirst+6*tperiod+5.5n} 0 {tfirst+6*tperiod+7.5n} {q5/10n} {tfirst+6*tperiod+15.5n} {q5/10n} {tfirst+6*tperiod+17.5n} 0
++ {tfirst+7*tperiod+5.5n} 0 {tfirst+7*tperiod+7.5n} {q6/10n} {tfirst+7*tperiod+15.5n} {q6/10n} {tfirst+7*tperiod+17.5n} 0)
 
 xchip anode clk rst_n iref vreset vthr mant range0 range1 bank cal_done vdd 0 homrex_channel
 
@@ -59,14 +63,14 @@ xl3 cal_done vdd 0 inverter_load
 .control
 * KLU: the same figures as Sparse 1.3 in two thirds of the time
 option klu
-save v(mant) v(range0) v(range1) v(bank) v(cal_done) v(rst_n) v(vreset) v(vdd) i(vsupply)
+save v(mant) v(range0) v(range1) v(bank) v(cal_done) v(rst_n) v(vreset) v(vthr) v(vdd) i(vsupply)
 + v(xchip.hold_a0) v(xchip.hold_b0)
 let period = 25n
 * same as .param tfirst
 let tfirst = 1400n
-let windows = 10
+let windows = 11
 * 0.2 ns steps, as the gain bench: the pedestal moves by well under 1 mV against 50 ps
-tran 0.2n 1675n
+tran 0.2n 1700n
 
 * calibration: clock periods from reset release to cal_done
 meas tran trelease when v(rst_n)=0.9 rise=1
@@ -85,7 +89,8 @@ let power_mw = -1e3 * isupply * vsupply_avg
 echo "power_mw = $&power_mw"
 
 * each window is read in the next period, at the clock fall (the ADC's edge)
-compose charges values 0 0 0.5 2.5 12 45 77 0 0 0
+compose charges values 0 0 0.5 1.3 2.5 12 45 77 0 0 0
+let qseam = 1.3
 shell rm -f windows.dat
 let n = 0
 while n < windows
@@ -102,6 +107,17 @@ while n < windows
   let drop = vref - vmant
   let charge = charges[n]
   echo "$&charge $&code $&drop" >> windows.dat
+  if charge eq qseam
+    let tstrobe = tfirst + (n + 1) * period + 1n
+    if vbank gt vsup / 2
+      meas tran vheld find v(xchip.hold_a0) at=$&tstrobe
+    else
+      meas tran vheld find v(xchip.hold_b0) at=$&tstrobe
+    end
+    meas tran vthreshold find v(vthr) at=$&tstrobe
+    let seam_past_vthr_mv = 1e3 * (vthreshold - vheld)
+    echo "seam_past_vthr_mv = $&seam_past_vthr_mv"
+  end
   if charge eq 0
     if vbank gt vsup / 2
       meas tran vheld find v(xchip.hold_a0) at=$&tsample
