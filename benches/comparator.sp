@@ -16,12 +16,18 @@ rstb stbs strobe 50
 vbank banks 0 pwl(0 {bk*vdd} 0.5n 0)
 rbank banks bank 50
 
+* bank A sits in reset, bank B is held
+vrsta rstas 0 0
+rrsta rstas rst_a_n 50
+vrstb rstbs 0 {vdd}
+rrstb rstbs rst_b_n 50
+
 * held caps, bank B compared against vthr
 xca in_a 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 xcb in_b 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 .ic v(in_a)=1.35 v(in_b)={0.75+dv}
 
-xc in_a in_b vthr bank strobe out nbias vdd 0 comparator
+xc in_a in_b vthr bank rst_a_n rst_b_n strobe out nbias vdd 0 comparator
 * next stage: the mux decode input
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
 

@@ -78,9 +78,9 @@ bqb1 hold_b1 0 i = {g} * v(win_b) * (v(hold_b1) - v(vthr) - v(step_b1))
 bqb2 hold_b2 0 i = {g} * v(win_b) * (v(hold_b2) - v(vthr) - v(step_b2))
 
 * the three comparators as in the channel top
-xcmp0 hold_a0 hold_b0 vthr bank_sel strobe cr0 ib_cmp0 vdd 0 comparator
-xcmp1 hold_a1 hold_b1 vthr bank_sel strobe cr1 ib_cmp1 vdd 0 comparator
-xcmp2 hold_a2 hold_b2 vthr bank_sel strobe cr2 ib_cmp2 vdd 0 comparator
+xcmp0 hold_a0 hold_b0 vthr bank_sel rst_a_n rst_b_n strobe cr0 ib_cmp0 vdd 0 comparator
+xcmp1 hold_a1 hold_b1 vthr bank_sel rst_a_n rst_b_n strobe cr1 ib_cmp1 vdd 0 comparator
+xcmp2 hold_a2 hold_b2 vthr bank_sel rst_a_n rst_b_n strobe cr2 ib_cmp2 vdd 0 comparator
 
 * next stage: the range decode, no overflow flags
 xrsel cr0 cr1 cr2 bank_sel low low low low low low c0 c1 c2 vdd 0 range_select

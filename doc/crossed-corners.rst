@@ -6,8 +6,9 @@ nominal devices, at five crossings that the specification's ranges allow
 and that the locked corners do not cover. The crossings are in
 ``signoff/crossed/crossed.toml``; each run's log is
 ``build/crossed/CROSSING.BENCH.log``. The figures below are from one
-``make -j2 crossed`` on the circuits of the commit that holds this file,
-all from the schematic with the drawn input stage and splitter extracted.
+``make -j2 crossed`` on the circuits of the commit that holds this file
+(the two comparator rows from a later run, as said under the table), all
+from the schematic with the drawn input stage and splitter extracted.
 Where a row names temperatures (0, 27 and 70 C), the bench ran at each and
 the worst is given.
 
@@ -133,11 +134,17 @@ the worst is given.
      - 0
      - 0
    * - comparator offset, mV (``comparator``, no row)
-     - 4.4
-     - 3.6
-     - 0.6
-     - 2.4
-     - 2.1
+     - 0.1
+     - 0.4
+     - 0.1
+     - 0.1
+     - 0.1
+   * - flip_decision, decisions, 0 (``comparator_flip``, 0 to 70 C)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - drivers: calibration cycles, steering overlap in ns (``drivers``, no row)
      - 34, 0.28
      - 34, 0.19
@@ -145,9 +152,11 @@ the worst is given.
      - 34, 0.22
      - 34, 0.16
 
-The comparator bench counts one wrong decision at four of the crossings;
-it is the 1 mV overdrive case, inside the comparator's own offset, which
-the calibration cancels for range 0.
+The comparator bench counts no wrong decision at any crossing, down to
+its 1 mV overdrive case. The two comparator rows come from a later run of
+those two benches alone (``make -j2`` on their ten logs), made after the
+comparator was given a preamplifier per bank; no other bench here contains
+the comparator.
 
 What failed
 -----------

@@ -282,6 +282,13 @@ review of the channel as first built, with simulation, added R23 to R33.
        standing current of 4 uA a unit so that a unit's own charge still
        settles within the window after 77 pC.
      - ``gain`` with 30 samples, ``division`` of the drawn splitter
+   * - R34
+     - serious
+     - One preamplifier tail, steered between banks, had not recovered
+       from the bank flip by the strobe: nodes 70 mV past vthr kept their
+       range.
+     - A preamplifier and latch pair per bank, idle outputs shorted.
+     - ``comparator_flip``, ``channel`` (1.3 pC)
 
 
 Where a covering run still misses

@@ -19,9 +19,9 @@ cw_b2 hold_b2 vss 15f
 cw_b3 hold_b3 vss 15f
 
 * range comparators
-xcmp0 hold_a0 hold_b0 vthr bank_sel strobe cr0 ib_cmp0 vdd vss comparator
-xcmp1 hold_a1 hold_b1 vthr bank_sel strobe cr1 ib_cmp1 vdd vss comparator
-xcmp2 hold_a2 hold_b2 vthr bank_sel strobe cr2 ib_cmp2 vdd vss comparator
+xcmp0 hold_a0 hold_b0 vthr bank_sel rst_a_n rst_b_n strobe cr0 ib_cmp0 vdd vss comparator
+xcmp1 hold_a1 hold_b1 vthr bank_sel rst_a_n rst_b_n strobe cr1 ib_cmp1 vdd vss comparator
+xcmp2 hold_a2 hold_b2 vthr bank_sel rst_a_n rst_b_n strobe cr2 ib_cmp2 vdd vss comparator
 
 * a flagged cap of the held bank reads as overflowed whatever its comparator says
 xrsel cr0 cr1 cr2 bank_sel flag_a0 flag_a1 flag_a2 flag_b0 flag_b1 flag_b2 c0 c1 c2 vdd vss range_select

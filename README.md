@@ -32,18 +32,20 @@ loads. Each was printed by `signoff run signoff/homrex.toml` (the benches
 with the row's 30 mismatch samples) on the circuits of the commit that holds
 this file; the bench is named in each row. Rows not met stand in
 `signoff/pending` with their reasons and best figures. The channel
-calibrates within 34 periods at every corner, but an empty window reads
-162 to 172 mV at tt, 138 to 154 mV at ss_cold and 103 to 119 mV at ff_hot
-(outside the first window after 77 pC), the first empty window after 77 pC
-reads high at tt and ss_cold, and at ss_cold every charged window reads
-about 22% low on its 1.44 pF held node, so the function rows are not met.
+calibrates within 34 periods at every corner. At tt the empty windows
+before the 77 pC charge then read 153.0 and 153.6 mV at the held node,
+within the pedestal's limits; at ss_cold they read 138.7 and 138.9 mV and
+at ff_hot 116.0 and 116.6 mV. The first empty window after 77 pC reads high at
+tt and ss_cold, at ss_cold every charged window reads about 22% low on its
+1.44 pF held node, and at ff_hot two empty windows after 77 pC read more
+than 20% low, so the function rows are not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (bad windows) | 0 | 1 | 6 | 1 | `channel` |
+| function_typical, function (bad windows) | 0 | 1 | 7 | 2 | `channel` |
 | calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
-| power | at most 7 mW at tt | 6.36 mW | 5.24 mW | 7.65 mW | `channel` |
-| pedestal (every empty window) | 145 to 155 mV | 162 to 312 mV | 138 to 313 mV | 103 to 119 mV | `channel` |
+| power | at most 7 mW at tt | 6.50 mW | 5.36 mW | 7.82 mW | `channel` |
+| pedestal (every empty window) | 145 to 155 mV | 153.0 to 304.5 mV | 138.7 to 313.9 mV | 103.2 to 118.5 mV | `channel` |
 | gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +14.2, +29.2, +28.9% | | | `gain` |
 | gain ratios, nominal devices | | +0.91, +4.64, +18.86% | +3.56, -1.60, +11.06% | -2.45, +3.74, +15.69% | `gain` |
 | linearity | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
@@ -60,6 +62,7 @@ about 22% low on its 1.44 pF held node, so the function rows are not met.
 | unit_saturation_margin (project row) | at least 0 mV | +32.7 mV | +69.3 mV | -72.6 mV | `gain` |
 | input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
 | buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
+| flip_decision (project row, 0, 27 and 70 C) | 0 wrong decisions | 0 | 0 | 0 | `comparator_flip` |
 
 The drawn blocks have their own configurations: `signoff/input_stage.toml`
 (phase margin of the extracted input stage: 61.5, 65.1 and 58.6 degrees
@@ -69,11 +72,15 @@ three sigma of 30 samples at tt). The layouts are described in
 `doc/input-stage-layout.rst` and `doc/splitter-layout.rst`.
 
 The channel bench at tt reads, window by window (mantissa drop below reset,
-nominal in brackets): empty 165 and 166 mV (150), 0.5 pC 350 mV (384),
-2.5 pC on range 1 295 mV (330), 12 pC on range 2 310 mV (361), 45 pC on
-range 3 302 mV (332), 77 pC on range 3 517 mV (566), then empty 314, 175
-and 170 mV (150). The nominal values take a 1 pF held node, so a charged
-window reads about 9 to 14% low at tt and 21 to 23% low at ss_cold. The
+nominal in brackets): empty 156 and 157 mV (150), 0.5 pC 341 mV (384),
+1.3 pC on range 1 175 mV (190), 2.5 pC on range 1 289 mV (330), 12 pC on
+range 2 310 mV (361), 45 pC on range 3 302 mV (332), 77 pC on range 3
+516 mV (566), then empty 307, 167 and 161 mV (150). The 1.3 pC window takes
+range 0's held node 37 mV past vthr, short of the overflow detector's trip
+at 75 mV, so the comparator alone moves it to range 1. The nominal values
+take a 1 pF held node, so a charged window reads about 8 to 14% low at tt
+and 21 to 23% low at ss_cold, where the 1.3 pC window stays on range 0,
+29 mV short of vthr. The
 model, the controller's own bench and its flow are not built yet, so their
 rows are not measured.
 
@@ -109,6 +116,14 @@ that overflows is flagged by a detector and lifted back to the reset level
 in the second half of its window, so its range node is restored before the
 other bank takes over; the flag counts as an overflow in the range
 decision.
+
+Each range comparator has a preamplifier for each bank, and both run all
+the time, so the held bank's preamplifier has followed its node through the
+window and is ready when the strobe comes, under a nanosecond after the
+bank flips. The bank selects which of two latch input pairs the strobed
+tail feeds. A transmission gate shorts the outputs of a bank's
+preamplifier while that bank is reset or integrates, so the idle latch
+pair takes equal charge from both latch sides when the latch fires.
 
 | Time after the clock rise | Event |
 |---|---|
