@@ -312,10 +312,11 @@ list. These covering rows still miss:
   margin).
 - R26: boundary_charge misses at every corner (-10.9% at tt, -16.4% at
   ss_cold); see the three notes on the boundary charge.
-- R27: the calibration's four windows see every window's edges, but four
-  trial windows still read about three use windows, so the trim lands high
-  at tt and low at ss_cold and ff_hot (the note on the calibration landing
-  high and three notes on the pedestal).
+- R27: the calibration's four windows see every window's edges. At tt the
+  trim lands the empty windows before 77 pC at 153.0 and 153.6 mV, within
+  the pedestal's limits; at ss_cold and ff_hot four trial windows at the
+  top code stay short of vthr, so the trim lands low there (the note on
+  the calibration landing high and three notes on the pedestal).
 - R28: cancel_error is met at the three corners.
 - R29: the calibration transient with 77 pC holds the anode within 117 mV
   of ``in`` at tt (``input_recovery``).
