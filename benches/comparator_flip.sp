@@ -90,6 +90,9 @@ csa steer_a 0 0.5p
 csb steer_b 0 0.5p
 csm sample 0 0.1p
 cbk bank_sel 0 20f
+* range 3's reset switch and the overflow cell on each reset line, about 20 um of gate
+cra rst_a_n 0 30f
+crb rst_b_n 0 30f
 .subckt port_load a vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88

@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 2740 230 0 1 {name=l69 lab=pref_a}
 C {devices/lab_pin.sym} 2740 290 0 1 {name=l70 lab=pin_a}
 C {devices/lab_pin.sym} 2700 260 0 0 {name=l71 lab=bank_n}
 C {devices/lab_pin.sym} 2740 260 0 1 {name=l72 lab=vss}
-T {output short while bank A integrates, so its idle latch pair takes equal charge from both latch sides} 2660 305 0 0 0.15 0.15 {}
+T {output short while bank A integrates, so its idle latch pair takes equal charge from both latch sides; W = 6 leaves the idle outputs 9 to 22 mV apart at the strobe against about 0.4 V unshorted} 2660 305 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3060 260 0 0 {name=MEPA L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3080 230 0 1 {name=l73 lab=pin_a}
 C {devices/lab_pin.sym} 3080 290 0 1 {name=l74 lab=pref_a}
