@@ -89,7 +89,12 @@ review of the channel as first built, with simulation, added R23 to R33.
      - minor
      - Calibration trims only bank A of the range-0 comparator, so bank B
        and comparators 1 and 2 keep their offsets at the seams.
-     - A known limit of the technique, about one code.
+     - Left untrimmed. The comparator note on preamplifier gain gives an
+       offset spread of about 7 mV sigma over eight mismatch samples,
+       about four mantissa codes of 1.76 mV. That spread was measured on
+       an earlier comparator with the same lvt loads and latch inputs.
+       The present comparator, with a preamplifier per bank, has not
+       been run over mismatch.
      - not run yet (the channel model's seam gap)
    * - R11
      - minor

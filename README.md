@@ -48,7 +48,7 @@ than 20% low, so the function rows are not met.
 | pedestal (every empty window) | 145 to 155 mV | 153.0 to 304.5 mV | 138.7 to 313.9 mV | 103.2 to 118.5 mV | `channel` |
 | gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +14.2, +29.2, +28.9% | | | `gain` |
 | gain ratios, nominal devices | | +0.91, +4.64, +18.86% | +3.56, -1.60, +11.06% | -2.45, +3.74, +15.69% | `gain` |
-| linearity | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
+| linearity (0 to 0.88 pC at code 32, lower part of the window) | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
 | buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
 | input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.5 deg | 57.9 deg | `input_loop` |
 | buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
@@ -63,6 +63,13 @@ than 20% low, so the function rows are not met.
 | input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
 | buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
 | flip_decision (project row, 0, 27 and 70 C) | 0 wrong decisions | 0 | 0 | 0 | `comparator_flip` |
+
+The `linearity` bench fits a line to twelve windows of 0 to 0.88 pC at
+pedestal code 32. In the CI run on 9701bf8 their drops below reset ran from
+127 to 458 mV at tt, 107 to 404 mV at ss_cold and 78 to 435 mV at ff_hot.
+The fit therefore takes in some points below the 150 mV foot of the range-0
+window and none above 458 mV, so the upper part of the window up to
+600 mV is not swept and the figures hold only for the part that is.
 
 The drawn blocks have their own configurations: `signoff/input_stage.toml`
 (phase margin of the extracted input stage: 61.5, 65.1 and 58.6 degrees
