@@ -69,7 +69,8 @@ pedestal code 32. In the CI run on 9701bf8 their drops below reset ran from
 127 to 458 mV at tt, 107 to 404 mV at ss_cold and 78 to 435 mV at ff_hot.
 The fit therefore takes in some points below the 150 mV foot of the range-0
 window and none above 458 mV, so the upper part of the window up to
-600 mV is not swept and the figures hold only for the part that is.
+600 mV is not swept and the figures hold only for the part that is. That
+upper part stands in `signoff/pending`.
 
 The drawn blocks have their own configurations: `signoff/input_stage.toml`
 (phase margin of the extracted input stage: 61.5, 65.1 and 58.6 degrees
