@@ -68,7 +68,8 @@ save v(mant) v(range0) v(range1) v(bank) v(cal_done) v(rst_n) v(vreset) v(vthr) 
 let period = 25n
 * same as .param tfirst
 let tfirst = 1400n
-let windows = 11
+* window indices past tfirst: 0 to 10
+let nlast = 10
 * 0.2 ns steps, as the gain bench: the pedestal moves by well under 1 mV against 50 ps
 tran 0.2n 1700n
 
@@ -88,12 +89,18 @@ meas tran vsupply_avg avg v(vdd) from=$&tfirst to=$&tfirst+2*period
 let power_mw = -1e3 * isupply * vsupply_avg
 echo "power_mw = $&power_mw"
 
-* each window is read in the next period, at the clock fall (the ADC's edge)
+* each window is read in the next period, at the clock fall (the ADC's edge).
+* Every window read with cal_done high counts, from the first clock fall
+* after cal_done rises: window n, started at tfirst + n * period, is read at
+* tfirst + (n + 1) * period + 12.75 ns, and windows before tfirst are empty.
 compose charges values 0 0 0.5 1.3 2.5 12 45 77 0 0 0
 let qseam = 1.3
+let nfirst = ceil((tdone - tfirst - 12.75n) / period) - 1
+let empty_after_cal = 2 - nfirst
+echo "empty windows read before the first charge: $&empty_after_cal"
 shell rm -f windows.dat
-let n = 0
-while n < windows
+let n = nfirst
+while n le nlast
   let tsample = tfirst + (n + 1) * period + 12.75n
   let tcode = tsample + 1.5n
   let tbank = tsample - 6n
@@ -105,7 +112,11 @@ while n < windows
   meas tran vsup find v(vdd) at=$&tsample
   let code = 2 * (vr1 gt vsup / 2) + (vr0 gt vsup / 2)
   let drop = vref - vmant
-  let charge = charges[n]
+  if n lt 0
+    let charge = 0
+  else
+    let charge = charges[n]
+  end
   echo "$&charge $&code $&drop" >> windows.dat
   if charge eq qseam
     let tstrobe = tfirst + (n + 1) * period + 1n

@@ -5,9 +5,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 set scripts [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
-proc run_script {name data} {
+proc run_script {name data args} {
     set path [makeFile $data $name.dat]
-    set status [catch {exec tclsh [file join $::scripts $name.tcl] $path} output]
+    set status [catch {exec tclsh [file join $::scripts $name.tcl] $path {*}$args} output]
     return [list $status $output]
 }
 
@@ -207,5 +207,19 @@ bad_windows = 2}}
 test window-8 {script fails on a garbled code} -body {
     run_script windows "0 zero 0.150\n"
 } -match glob -result {1 *not a number*}
+
+test window-9 {script takes the leading empty windows as ordinary rows} {
+    run_script windows "0 0 0.150\n0 0 -0.181\n2.0 1 [measure::nominal_drop 1 2.0]\n" 2
+} {0 {window 1 at 0.000 pC: mantissa drop -181.0 mV, expected 150.0 mV
+windows_read = 3
+bad_windows = 1}}
+
+test window-10 {script fails when a charged window comes before the leading empty ones end} -body {
+    run_script windows "0 0 0.150\n0.5 0 0.386\n0 0 0.150\n0 0 0.150\n" 4
+} -match glob -result {1 *first 4 windows must be empty*}
+
+test window-11 {script fails when fewer windows are read than must lead} -body {
+    run_script windows "0 0 0.150\n0 0 0.150\n" 4
+} -match glob -result {1 *fewer than the 4 empty*}
 
 cleanupTests
