@@ -94,8 +94,13 @@ else
   set anode_min = "$&cal_anode_min"
   alter @ian[pwl] = [ 0 0 165n 0 ]
   tran 0.1n 165n
-  linearize v(in)
+  linearize v(in) v(anode)
   set quiet = $curplot
+  * the park's level: the anode at rest against in, just before the pulse
+  meas tran park_anode find v(anode) at=118n
+  meas tran park_in find v(in) at=118n
+  let park_offset_mv = 1e3 * (park_anode - park_in)
+  echo "park_offset_mv = $&park_offset_mv"
   let shift = abs({$pulsed}.v(in) - {$quiet}.v(in))
   meas tran cal_shift_max max shift from=118n to=165n
   let cal_anode_low_mv = 1e3 * $anode_min

@@ -31,7 +31,7 @@ Horizontal metal2 tracks run over each band, one for every net that the
 band needs, and take a via wherever they cross a strip, strap, resistor leg
 or ring side of their own net. Every track runs right to its net's metal3
 bus. The buses stand side by side to the right of the rows, and each port
-is labelled at the top of its bus. The nets ``n1``, ``n2`` and ``pkd`` stay
+is labelled at the top of its bus. The nets ``n1`` and ``n2`` stay
 inside one band and have no bus. The script stops with an error if a track
 lands on nothing, if two tracks of a band are too close, or if any strip,
 strap, leg or ring side is left without a track.
@@ -47,8 +47,11 @@ The bands, from the bottom:
    * - small
      - Mpss, Mgi_n
      - p+ (vss)
+   * - release
+     - Mpg, Mgd | Mpgp
+     - p+ (vss) | n-well (vdd)
    * - park
-     - Mpark | Mpsw, Mgi_p
+     - Mpark | Mgi_p
      - p+ (vss) | n-well (vdd)
    * - switches
      - Mgate, Mcal
@@ -131,7 +134,7 @@ from their end contacts to the tracks above and below.
 Area and checks
 ---------------
 
-The cell is 128.7 um by 251.7 um, 32,392 um2. The kit's KLayout deck and
+The cell is 130.3 um by 261.7 um, 34,098 um2. The kit's KLayout deck and
 Magic's full rules find no error, and the layout matches
 ``xschem/input_stage.sch`` in LVS. The schematic no longer carries the
 estimated wire loads on ``go`` and ``anode``.
@@ -157,24 +160,25 @@ capacitance stay with the devices.
      - 14
      - none
    * - gl
-     - 270
-     - 140
+     - 266
+     - 137
      - none
    * - go
-     - 352
-     - 125
+     - 348
+     - 123
      - 20
    * - anode
-     - 215
+     - 220
      - 40
      - 50
 
-``go`` is well above its estimate. About 140 fF of it couples to ``gop``,
+``go`` is well above its estimate. About 136 fF of it couples to ``gop``,
 in parallel with Cac's 3 pF, and most of the rest is the fringe of Cgo's
 and Cac's plates and the ``go`` bus. It adds to Cgo's 1.6 pF and lowers the
 loop's crossover; on the extracted stage the ``input_loop`` bench gives 28.6
 to 30.4 MHz at tt and 27 C over its loop cases. Most of the ``anode``
-capacitance, 128 fF, is to ``pkd`` between Mpark's interleaved strips.
+capacitance, 133 fF, is to ``vdd`` between Mpark's interleaved strips, whose
+drains are on ``vdd``.
 
 Phase margin
 ------------
@@ -194,21 +198,23 @@ and the worst offset of ``in`` from ``vref`` at rest.
      - 70 C
      - Rest error, worst (mV)
    * - tt
-     - 62.9 deg
-     - 62.5 deg
+     - 62.7 deg
      - 62.3 deg
+     - 62.1 deg
      - 0.41
    * - ss_cold
-     - 66.2 deg
      - 66.0 deg
-     - 65.8 deg
+     - 65.7 deg
+     - 65.6 deg
      - 0.35
    * - ff_hot
-     - 59.8 deg
-     - 59.5 deg
-     - 59.7 deg
+     - 59.6 deg
+     - 59.2 deg
+     - 59.4 deg
      - 0.59
 
-The row asks for at least 55 degrees. ``signoff run
+The figures in this table and in the capacitance table above are from
+``signoff run signoff/input_stage.toml`` on the layout of the commit that
+holds this page. The row asks for at least 55 degrees. ``signoff run
 signoff/input_stage.toml`` adds the checks of the drawn block (DRC, LVS,
 extraction) and the planted pair-swap fault, which the bench catches.

@@ -2,14 +2,16 @@
 
 # Cells from the kit's generators: {device w l nf} with w a finger's width,
 # {res w l} for a res_high_po, {cap w l rows} for a column of MIMs. Rps is
-# 2 um wide, between the kit's fixed widths, and the 1.41 um generator draws
-# it at any width.
+# 5 um wide, off the kit's fixed widths, and the 1.41 um generator draws it
+# at any width.
 set cells {
-    stage_sink        {nfet_01v8 4 0.15 1}
+    stage_sink        {nfet_01v8 4 0.15 3}
     stage_inverter_n  {nfet_01v8 1 0.15 1}
     stage_inverter_p  {pfet_01v8 2 0.15 1}
     stage_park        {nfet_01v8 20 0.15 40}
-    stage_park_supply {pfet_01v8 20 0.15 10}
+    stage_pass        {nfet_01v8 4 0.15 4}
+    stage_release     {nfet_01v8 4 0.15 1}
+    stage_pass_p      {pfet_01v8 4 0.15 8}
     stage_switch      {nfet_01v8 10 0.15 6}
     stage_calibrate   {nfet_01v8 10 0.15 2}
     stage_tail        {nfet_01v8 25 2 8}
@@ -30,7 +32,7 @@ set cells {
     stage_res_tail    {res 0.69 2}
     stage_res_mirror  {res 0.69 6}
     stage_res_park    {res 0.69 21}
-    stage_res_sink    {res 2 3}
+    stage_res_sink    {res 5 1}
     stage_ccal        {cap 20 25 5}
     stage_cpk         {cap 50 50 1}
     stage_cgo         {cap 20 40 1}
@@ -48,10 +50,15 @@ set bands {
         {n vss {stage_sink pks anode gate_off} {stage_inverter_n vss gate_off gate_on}}
     } {gate_on 2.4 anode 1.4 gate_off 0.28 vss -0.28 pks -1.6}
 
+    release 3.0 {
+        {n vss {stage_pass gp gk gate_off} {stage_release vss gk gate_on}}
+        {p vdd {stage_pass_p gp gk gate_on}}
+    } {gate_on 2.4 gp 1.5 gk 0.6 vss -0.3 gate_off -1.2 vdd -2.1}
+
     park 11.1 {
-        {n vss {stage_park anode pkd gp}}
-        {p vdd {stage_park_supply vdd pkd gate_on} {stage_inverter_p vdd gate_off gate_on}}
-    } {anode 6.0 pkd 3.5 gate_on 1.5 gate_off 0.4 vdd -0.5 gp -3.0 vss -6.0}
+        {n vss {stage_park anode vdd gk}}
+        {p vdd {stage_inverter_p vdd gate_off gate_on}}
+    } {anode 6.0 vdd 3.5 gate_on 1.5 gate_off 0.4 vdd -0.5 gk -3.0 vss -6.0}
 
     switches 6.0 {
         {n vss {stage_switch in anode gate_on} {stage_calibrate in ccal gate_off}}
@@ -107,13 +114,13 @@ set bands {
 }
 
 # tracks are metal2, 0.4 um high but for the heavy currents
-set track_height {anode 1.0 in 1.0 pkd 1.0 gl 1.0 vdd 1.0}
+set track_height {anode 1.0 in 1.0 gl 1.0 vdd 1.0}
 
 # buses (metal3) from the left, {net width}; the ports come first, in the
 # schematic's order, and are numbered so
 set buses {
     anode 2.0 in 2.0 sense 1.0 gl 2.0 gate_on 1.0 vref 1.0 vcas 1.0 pbs 1.0 nb 1.0 vdd 2.0 vss 2.0
-    gate_off 1.0 pks 1.0 gp 1.0 ccal 1.0 t1 1.0 t2 1.0 f1 1.0 f2 1.0 ins 1.0 refs 1.0
+    gate_off 1.0 pks 1.0 gp 1.0 gk 1.0 ccal 1.0 t1 1.0 t2 1.0 f1 1.0 f2 1.0 ins 1.0 refs 1.0
     o1 1.0 o1a 1.0 go 1.0 gop 1.0 s1 1.0
 }
 set ports {anode in sense gl gate_on vref vcas pbs nb vdd vss}

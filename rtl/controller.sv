@@ -4,8 +4,10 @@
 // capacitor, then reads the range-0 comparator in a fifth period. Inside a
 // trial the drivers flip the steering to B for a moment at each window
 // boundary, so the calibrating cap sees the edges of four windows. It then
-// sets the half step, reconnects the anode for one window and runs the
-// ping-pong.
+// sets the half step, reconnects the anode and runs the ping-pong. The
+// window in which the anode is reconnected, and SETTLE_WINDOWS after it, are
+// never marked: cal_done rises at the clock rise that holds the first window
+// after them, so the first window read with cal_done high is that one.
 
 `timescale 1ns / 1ps
 
@@ -29,7 +31,14 @@ module controller (
   localparam logic [2:0] INTEGRATE = 3'd1;
   localparam logic [2:0] COMPARE   = 3'd2;
   localparam logic [2:0] RECONNECT = 3'd3;
-  localparam logic [2:0] RUN       = 3'd4;
+  localparam logic [2:0] SETTLE    = 3'd4;
+  localparam logic [2:0] RUN       = 3'd5;
+
+  // ping-pong windows after the reconnect window that cal_done leaves
+  // unmarked while the channel settles from the reconnect (0 to 3). Two:
+  // with one, the first window marked read 155.9 mV at tt in the channel
+  // bench, past the pedestal's 155 mV, against 154.1 to 154.5 mV after it.
+  localparam logic [1:0] SETTLE_WINDOWS = 2'd2;
 
   // reset synchroniser
   logic [1:0] sync;
@@ -52,6 +61,7 @@ module controller (
       INTEGRATE: bank_next = (windows == 2'd3);
       COMPARE:   bank_next = 1'b0;
       RECONNECT: bank_next = 1'b1;
+      SETTLE:    bank_next = ~bank;
       RUN:       bank_next = ~bank;
       default:   bank_next = 1'b0;
     endcase
@@ -92,8 +102,15 @@ module controller (
           end
         end
         RECONNECT: begin
-          state    <= RUN;
-          cal_done <= 1'b1;
+          state   <= SETTLE;
+          windows <= 2'd0;
+        end
+        SETTLE: begin
+          windows <= windows + 2'd1;
+          if (windows == SETTLE_WINDOWS) begin
+            state    <= RUN;
+            cal_done <= 1'b1;
+          end
         end
         default: state <= RUN;
       endcase

@@ -46,11 +46,11 @@ C {devices/lab_pin.sym} 1200 30 0 1 {name=l18 lab=vss}
 T {10 pF stands in for the anode during calibration} 1140 45 0 0 0.2 0.2 {}
 T {anode park during calibration} 0 170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mpark L=0.15 W=800 nf=40 mult=1 ad=116 as=121.8 pd=811.6 ps=852.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=pkd}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l20 lab=gp}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l20 lab=gk}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l21 lab=anode}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l22 lab=vss}
-T {wide and short: 7.7 mA costs about 0.16 V of Vgs over the rest current} -60 305 0 0 0.2 0.2 {}
+T {wide and short, for 7.7 mA near the level of in; drain on vdd, gate gk switched} -60 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 260 0 0 {name=Rpk W=0.69 L=21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l23 lab=gl}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l24 lab=gp}
@@ -60,23 +60,35 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=Cpk model=cap_mim_m3_1 W=50 
 C {devices/lab_pin.sym} 600 230 0 1 {name=l26 lab=gp}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l27 lab=vss}
 T {5 pF, four times the park gate, holds gp while the anode swings} 540 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=Mpsw L=0.15 W=200 nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l29 lab=gate_on}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l30 lab=pkd}
-C {devices/lab_pin.sym} 920 260 0 1 {name=l31 lab=vdd}
-T {feeds the park device only while gated off, about 10 ohm} 840 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=Mpss L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=Mpg L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l28 lab=gk}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l29 lab=gate_off}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l30 lab=gp}
+C {devices/lab_pin.sym} 920 260 0 1 {name=l31 lab=vss}
+T {with Mpgp, gives the park gate gp only while gated off} 840 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=Mpgp L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l204 lab=gk}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l205 lab=gate_on}
+C {devices/lab_pin.sym} 2120 290 0 1 {name=l206 lab=gp}
+C {devices/lab_pin.sym} 2120 260 0 1 {name=l207 lab=vdd}
+T {pfet half of the pass: at ss_cold the nfet's source sits near 0.9 V and it is barely on; a 77 pC pulse in calibration takes the anode 207 mV below in with the nfet alone, 196 mV with both} 2040 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=Mgd L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l200 lab=gk}
+C {devices/lab_pin.sym} 1780 260 0 0 {name=l201 lab=gate_on}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 1820 260 0 1 {name=l203 lab=vss}
+T {turns the park off while gated on, so it adds no current to the anode then; its drain stays on vdd and keeps no charge to give up at the reconnect} 1740 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=Mpss L=0.15 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l32 lab=anode}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l33 lab=gate_off}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l34 lab=pks}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l35 lab=vss}
-T {rest sink switch} 1140 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=Rps W=2 L=3 model=res_high_po spiceprefix=X mult=1}
+T {rest sink switch, wide so that it drops little of the anode's 0.24 V} 1140 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 260 0 0 {name=Rps W=5 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l36 lab=pks}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l38 lab=vss}
-T {about 0.3 mA rest current, so the anode rests near in} 1440 305 0 0 0.2 0.2 {}
+T {sets the park's rest current so that its Vgs matches the units' at tt: the anode rests 0.9 mV from in there, 24 mV below it at ss_cold and 22 mV above at ff_hot} 1440 305 0 0 0.2 0.2 {}
 T {input followers} 0 430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=Mfs L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l39 lab=ins}
