@@ -6,9 +6,8 @@ nominal devices, at five crossings that the specification's ranges allow
 and that the locked corners do not cover. The crossings are in
 ``signoff/crossed/crossed.toml``; each run's log is
 ``build/crossed/CROSSING.BENCH.log``. The figures below are from one
-``make -j2 crossed`` on the circuits of the commit that holds this file
-(the two comparator rows from a later run, as said under the table), all
-from the schematic with the drawn input stage and splitter extracted.
+``make -j6 crossed`` on the circuits of the commit that holds this file,
+all from the schematic with the drawn input stage and splitter extracted.
 Where a row names temperatures (0, 27 and 70 C), the bench ran at each and
 the worst is given.
 
@@ -56,11 +55,11 @@ the worst is given.
      - ss_passives_low
      - ff_passives_high
    * - input_loop_phase_margin, deg, at least 55 (``input_loop``)
-     - 64.5
-     - 59.2
-     - 57.9
-     - 52.5 *
-     - 68.8
+     - 65.1
+     - 59.8
+     - 58.5
+     - 53.1 *
+     - 69.0
    * - input_loop_rest, mV, within 5 (``input_loop``)
      - 0.35
      - 0.67
@@ -74,41 +73,41 @@ the worst is given.
      - 0
      - 0
    * - range0..3_headroom, mV, at least 100 (``gain``)
-     - 139, 146, 159, 163
-     - 95 (missed), 109, 146, 119
-     - 207, 216, 242, 215
-     - 269, 273, 260, 294
-     - 103, 114, 166, 184
+     - 138, 145, 158, 161
+     - 94 (missed), 108, 145, 118
+     - 207, 216, 242, 214
+     - 269, 273, 258, 293
+     - 103, 113, 166, 183
    * - hold_cap_spread, %, at most 1 (``gain``)
-     - 0.50
-     - 7.01 *
-     - 0.27
-     - 0.22
-     - 0.17
+     - 0.49
+     - 6.84 *
+     - 0.26
+     - 0.23
+     - 0.16
    * - injection_margin, mV, at least 50 (``gain``)
-     - 115.8
-     - 116.0
-     - 258.0
-     - 145.6
-     - 231.8
+     - 119.0
+     - 121.8
+     - 260.1
+     - 152.9
+     - 235.6
    * - cancel_error, %, within 10 (``gain``)
      - -1.0
-     - -3.6
+     - -3.8
      - -6.6
      - -3.7
      - -3.9
    * - unit_saturation_margin, mV, at least 0 (``gain``)
-     - -36.2 *
-     - -94.2 *
-     - +56.9
-     - +110.6
-     - -60.6 *
+     - -35.5 *
+     - -94.0 *
+     - +57.2
+     - +110.5
+     - -60.3 *
    * - boundary_charge, %, within 1 (``boundary``)
-     - -12.4 *
-     - -12.7 *
-     - -10.4 *
-     - -14.8 *
-     - -8.1 *
+     - -11.8 *
+     - +12.1 * (and -12.1)
+     - -10.0 *
+     - -14.1 *
+     - -7.6 *
    * - buffer_settling, mV, at most 0.9 (``settling``)
      - 0.094
      - 0.152
@@ -146,28 +145,25 @@ the worst is given.
      - 0
      - 0
    * - drivers: calibration cycles, steering overlap in ns (``drivers``, no row)
-     - 34, 0.28
-     - 34, 0.19
-     - 34, 0.13
-     - 34, 0.22
-     - 34, 0.16
+     - 37, 0.28
+     - 37, 0.19
+     - 37, 0.13
+     - 37, 0.22
+     - 37, 0.16
 
 The comparator bench counts no wrong decision at any crossing, down to
-its 1 mV overdrive case. The two comparator rows come from a later run of
-those two benches alone (``make -j2`` on their ten logs), made after the
-comparator was given a preamplifier per bank; no other bench here contains
-the comparator.
+its 1 mV overdrive case.
 
 What failed
 -----------
-- The input loop's phase margin falls to 52.5 degrees at ss with low
+- The input loop's phase margin falls to 53.1 degrees at ss with low
   passives: lower MIM capacitance moves the loop's compensation. The locked
   corners do not reach it (ss_cold has high passives).
 - At ff_hot_low (1.62 V, 70 C) the held-side injection's cascodes pass
   their current in triode, because vdd leaves only 0.27 V above the reset
   level for the sources and the cascodes. Range 0's held nodes then read
   1.07 to 1.08 pF from the charge balance against 1.12 to 1.15 pF for the
-  others (hold_cap_spread 7.0%), and range 0's headroom at 77 pC is 95 mV.
+  others (hold_cap_spread 6.8%), and range 0's headroom at 77 pC is 94 mV.
 - The units leave saturation at 77 pC at both low-supply crossings and at
   ff with high passives, as at ff_hot.
 - One buffer device leaves saturation at ff_hot_low, 70 C.
@@ -181,6 +177,8 @@ high passives back above 100 mV. The steering slices then went to
 L = 0.25 (the second function attempt); the held-node spread at ff_hot_low
 went from 5.7 to 7.0% with it, and the boundary case there from +17.8 to
 -12.7%. Narrow shared-drain held-side cascodes (the first function attempt,
-reverted) had made that spread 19.0% and put ss_hot_low at 5.5%. None of
+reverted) had made that spread 19.0% and put ss_hot_low at 5.5%. With the
+input stage's park switched off at its gate, the present run gives 6.8% and
++12.1%. None of
 the misses above is mended. Each stands in ``signoff/pending`` under a key
 that starts ``crossed_``.

@@ -100,9 +100,11 @@ review of the channel as first built, with simulation, added R23 to R33.
      - minor
      - The input gate switch injects about 10 fC in the window in which it
        closes.
-     - Anode reconnected one window before calibration ends, pedestal read
-       after that window.
-     - ``channel`` (pedestal)
+     - The reconnect window and the two windows after it are never marked:
+       ``cal_done`` rises at the clock rise that holds the third window
+       after the reconnect.
+     - ``channel`` (pedestal and function rows of every window read with
+       ``cal_done`` high)
    * - R12
      - minor
      - A late comparator at a seam could move the mux select after the
@@ -168,9 +170,12 @@ review of the channel as first built, with simulation, added R23 to R33.
      - In calibration the anode floats, so a photomultiplier pulse then
        drags it negative and pulls charge from ``in`` through the gate
        switch, clearing a trial bit wrongly.
-     - While gated off, the anode is parked on four unit copies from the
-       gate line, which hold it at the level of ``in``.
-     - ``channel`` (a 77 pC pulse during calibration, then the pedestal)
+     - While gated off, a park device from vdd, its gate following the gate
+       line, holds the anode near the level of ``in``; a rest sink sets its
+       current so that its Vgs matches the units' at tt.
+     - ``input_recovery`` (``park_offset_mv``), ``channel`` (a 77 pC pulse
+       during calibration, then every window read with ``cal_done``
+       high)
    * - R21
      - serious
      - With the half step on during the search and off afterwards, the trim
@@ -251,9 +256,9 @@ review of the channel as first built, with simulation, added R23 to R33.
      - serious
      - During calibration a 77 pC pulse dragged the parked anode to -0.76 V,
        the off gate switch conducted and the trial was corrupted.
-     - An 800 um park device, fed from vdd only while gated off, with its
-       gate following the gate line, holds the anode within about 0.15 V of
-       ``in`` for the full 7.7 mA.
+     - An 800 um park device with its drain on vdd and its gate following
+       the gate line while gated off (pulled to vss while gated on) carries
+       the full 7.7 mA with the anode 85 to 196 mV below ``in``.
      - ``input_loop`` (calibration transient with 77 pC), ``channel``
        (77 pC during calibration at every corner)
    * - R30
@@ -294,6 +299,13 @@ review of the channel as first built, with simulation, added R23 to R33.
        range.
      - A preamplifier and latch pair per bank, idle outputs shorted.
      - ``comparator_flip``, ``channel`` (1.3 pC)
+   * - R35
+     - serious
+     - ``cal_done`` marked the reconnect window, into which the parked anode
+       and park drain put 1.6 pC; the first windows read -192 to 141 mV at tt.
+     - Park off at its gate while gated on, rest sink matched, two settle
+       windows.
+     - ``channel``
 
 
 Where a covering run still misses
@@ -303,33 +315,42 @@ The runs named above were made with ``signoff sim`` on the circuits of the
 commit that holds this table; the figures are in the README and the pending
 list. These covering rows still miss:
 
+- R11, R20, R35: the first four windows read with ``cal_done`` high give
+  154.3 to 154.4 mV at tt, within the pedestal's limits; at ss_cold (139.5
+  to 139.9 mV) and ff_hot (143.7 to 144.1 mV) they equal the later windows,
+  which miss because the search ends at the top code there. The parked
+  anode rests 0.9 mV from ``in`` at tt, 23.6 mV below it at ss_cold and
+  21.8 mV above at ff_hot (``input_recovery``).
 - R23: the input loop regulates and keeps its margin at every locked corner
-  (57.9 degrees worst, ff_hot), but at the crossed corner ss with low
-  passives the margin is 52.5 degrees (``doc/crossed-corners.rst``).
-- R24: met (hold_cap_spread 0.11 to 0.20% at the three corners; every held
+  (58.5 degrees worst, ff_hot), but at the crossed corner ss with low
+  passives the margin is 53.1 degrees (``doc/crossed-corners.rst``).
+- R24: met (hold_cap_spread 0.09 to 0.20% at the three corners; every held
   node 1.295 to 1.298 pF at tt). At the crossed corner ff_hot_low range 0's
-  held nodes read 7.0% below the others. At ss_cold every node is
+  held nodes read 6.8% below the others. At ss_cold every node is
   1.44 pF, so the channel's charged windows read about 22% low there (the
   three notes on the function row).
-- R25: injection_margin (51.7 mV worst, ss_cold) and cancel_error (-9.2%
+- R25: injection_margin (57.0 mV worst, ss_cold) and cancel_error (-9.3%
   worst, ff_hot) are met at the three corners since the held-side sources
   went to W/L 8 with stronger bank lines (three notes on the injection
   margin).
-- R26: boundary_charge misses at every corner (-10.9% at tt, -16.4% at
+- R26: boundary_charge misses at every corner (-10.4% at tt, -16.0% at
   ss_cold); see the three notes on the boundary charge.
 - R27: the calibration's four windows see every window's edges. At tt the
-  trim lands the empty windows before 77 pC at 153.0 and 153.6 mV, within
+  trim lands the empty windows before 77 pC at 154.3 to 154.4 mV, within
   the pedestal's limits; at ss_cold and ff_hot four trial windows at the
-  top code stay short of vthr, so the trim lands low there (the note on
-  the calibration landing high and three notes on the pedestal).
+  top code stay short of vthr, so the trim lands low there, at 139.5 to
+  139.9 mV and 143.7 to 144.1 mV (the note on the calibration landing high
+  and three notes on the pedestal).
 - R28: cancel_error is met at the three corners.
-- R29: the calibration transient with 77 pC holds the anode within 117 mV
-  of ``in`` at tt (``input_recovery``).
+- R29: the calibration transient with 77 pC takes the anode 112 mV below
+  ``in`` at tt, 196 mV at ss_cold and 85 mV at ff_hot, and moves ``in`` by
+  at most 0.27 mV (``input_recovery``).
 - R30: the headroom rows are met at the three corners; the units' saturation
-  margin misses at ff_hot (-72.6 mV).
-- R31, R33: gain_ratio_1 to 3 miss (+14.2, +29.2 and +28.9% at three sigma at tt); range 3
+  margin misses at ff_hot (-72.3 mV).
+- R31, R33: gain_ratio_1 to 3 miss (+12.9, +26.5 and +28.4% at three sigma at tt); range 3
   reads high at large charges (three notes on the gain ratios). Much of the
   nominal error was charge that a range node keeps as it follows its held
   cap through the slice, largest on range 0 (the note on range-node
   charge); slices at L = 0.25 took the nominal errors at tt from +3.8,
-  +7.6 and +24.7% to +0.9, +4.6 and +18.9%.
+  +7.6 and +24.7% to +0.9, +4.6 and +18.9% (+1.0, +4.6 and +18.8% in the
+  run that made the README's table).

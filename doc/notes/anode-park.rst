@@ -25,3 +25,7 @@ through 10 kohm and is held by 5 pF, so the pulse hardly reaches ``gl`` or
 calibration against the same run without it. Over the three corners, 0 to
 70 C and ff_hot at 1.62 V, the anode stays within 77 to 150 mV below
 ``in``, and ``in`` moves by at most 0.38 mV.
+
+The supply switch and the weak rest sink described above were later
+replaced: the note "First windows after calibration read from the
+reconnect" gives the park as it is now.

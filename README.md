@@ -32,67 +32,72 @@ loads. Each was printed by `signoff run signoff/homrex.toml` (the benches
 with the row's 30 mismatch samples) on the circuits of the commit that holds
 this file; the bench is named in each row. Rows not met stand in
 `signoff/pending` with their reasons and best figures. The channel
-calibrates within 34 periods at every corner. At tt the empty windows
-before the 77 pC charge then read 153.0 and 153.6 mV at the held node,
-within the pedestal's limits; at ss_cold they read 138.7 and 138.9 mV and
-at ff_hot 116.0 and 116.6 mV. The first empty window after 77 pC reads high at
-tt and ss_cold, at ss_cold every charged window reads about 22% low on its
-1.44 pF held node, and at ff_hot two empty windows after 77 pC read more
-than 20% low, so the function rows are not met.
+calibrates within 37 periods at every corner: the search takes 34, and
+`cal_done` then stays low for the window in which the anode is reconnected
+and the two windows after it, so that no window read with `cal_done` high
+carries the reconnect (the design note "First windows after calibration
+read from the reconnect"). The channel bench reads every window from the
+first clock fall with `cal_done` high. At tt the four empty windows before
+the first charge read 154.3 to 154.4 mV at the held node, within the
+pedestal's limits; at ss_cold they read 139.5 to 139.9 mV and at ff_hot
+143.7 to 144.1 mV, where the search ends at its top code. The first empty
+window after 77 pC reads high at tt and ss_cold, and at ss_cold every
+charged window reads about 22% low on its 1.44 pF held node, so the
+function rows are not met there; at ff_hot every window is within them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (bad windows) | 0 | 1 | 7 | 2 | `channel` |
-| calibration_cycles | at most 40 | 34 | 34 | 34 | `channel` |
-| power | at most 7 mW at tt | 6.50 mW | 5.36 mW | 7.82 mW | `channel` |
-| pedestal (every empty window) | 145 to 155 mV | 153.0 to 304.5 mV | 138.7 to 313.9 mV | 103.2 to 118.5 mV | `channel` |
-| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +14.2, +29.2, +28.9% | | | `gain` |
-| gain ratios, nominal devices | | +0.91, +4.64, +18.86% | +3.56, -1.60, +11.06% | -2.45, +3.74, +15.69% | `gain` |
-| linearity (0 to 0.88 pC at code 32, lower part of the window) | at most 1.8 mV | 0.23 mV | 0.40 mV | 0.90 mV | `linearity` |
+| function_typical, function (bad windows) | 0 | 1 | 7 | 0 | `channel` |
+| calibration_cycles | at most 40 | 37 | 37 | 37 | `channel` |
+| power | at most 7 mW at tt | 6.50 mW | 5.36 mW | 7.81 mW | `channel` |
+| pedestal (every empty window) | 145 to 155 mV | 154.3 to 306.4 mV | 139.5 to 317.4 mV | 125.9 to 144.1 mV | `channel` |
+| gain_ratio_1, 2, 3 (three sigma of 30 samples, tt) | within 4% | +12.9, +26.5, +28.4% | | | `gain` |
+| gain ratios, nominal devices | | +1.01, +4.60, +18.81% | +3.57, -1.44, +10.92% | -2.23, +3.70, +15.83% | `gain` |
+| linearity (0 to 0.88 pC at code 32, lower part of the window) | at most 1.8 mV | 0.13 mV | 0.51 mV | 0.87 mV | `linearity` |
 | buffer_settling (worst of 0, 27, 70 C) | at most 0.9 mV | 0.17 mV | 0.094 mV | 0.16 mV | `settling` |
-| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 60.9 deg | 64.5 deg | 57.9 deg | `input_loop` |
+| input_loop_phase_margin (worst of seven cases, 0 to 70 C) | at least 55 deg | 61.6 deg | 65.1 deg | 58.5 deg | `input_loop` |
 | buffer_phase_margin | at least 60 deg | 73.3 deg | 74.1 deg | 73.0 deg | `buffer_loop` |
-| noise (stretch, estimate from .noise) | at most 1 mV | 5.2 mV | 4.7 mV | 5.5 mV | `noise` |
-| in_recovery (project row) | at most 50 uV | 17.9 mV | 27.3 mV | 21.3 mV | `input_recovery` |
-| boundary_charge (project row) | within 1% | -10.9% | -16.4% | -12.0% | `boundary` |
-| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 196, 222, 245 mV | 213, 216, 184, 224 mV | 115, 128, 170, 141 mV | `gain` |
-| hold_cap_spread (project row) | at most 1% | 0.20% | 0.15% | 0.11% | `gain` |
-| injection_margin (project row) | at least 50 mV | 189.7 mV | 51.7 mV | 278.3 mV | `gain` |
-| cancel_error (project row) | within 10% | -3.4% | +0.3% | -9.2% | `gain` |
-| unit_saturation_margin (project row) | at least 0 mV | +32.7 mV | +69.3 mV | -72.6 mV | `gain` |
+| noise (stretch, estimate from .noise) | at most 1 mV | 5.1 mV | 4.6 mV | 5.4 mV | `noise` |
+| in_recovery (project row) | at most 50 uV | 14.3 mV | 24.7 mV | 16.9 mV | `input_recovery` |
+| boundary_charge (project row) | within 1% | -10.4% | -16.0% | -11.3% | `boundary` |
+| range 0 to 3 headroom at 77 pC (project rows) | at least 100 mV | 188, 195, 221, 244 mV | 212, 216, 184, 223 mV | 115, 128, 169, 141 mV | `gain` |
+| hold_cap_spread (project row) | at most 1% | 0.20% | 0.13% | 0.09% | `gain` |
+| injection_margin (project row) | at least 50 mV | 195.4 mV | 57.0 mV | 284.1 mV | `gain` |
+| cancel_error (project row) | within 10% | -3.4% | +0.3% | -9.3% | `gain` |
+| unit_saturation_margin (project row) | at least 0 mV | +32.9 mV | +69.2 mV | -72.3 mV | `gain` |
 | input_loop_rest, saturation (project rows) | within 5 mV, 0 devices | 0.41 mV, 0 | 0.35 mV, 0 | 0.59 mV, 0 | `input_loop` |
 | buffer_follow, saturation (project rows) | within 10 mV, 0 devices | -3.5 mV, 0 | -3.1 mV, 0 | -5.0 mV, 0 | `buffer_loop` |
 | flip_decision (project row, 0, 27 and 70 C) | 0 wrong decisions | 0 | 0 | 0 | `comparator_flip` |
 
 The `linearity` bench fits a line to twelve windows of 0 to 0.88 pC at
-pedestal code 32. In the CI run on 9701bf8 their drops below reset ran from
-127 to 458 mV at tt, 107 to 404 mV at ss_cold and 78 to 435 mV at ff_hot.
-The fit therefore takes in some points below the 150 mV foot of the range-0
-window and none above 458 mV, so the upper part of the window up to
+pedestal code 32. In the run that made the table their drops below reset
+ran from 127 to 458 mV at tt, 107 to 404 mV at ss_cold and 105 to 462 mV at
+ff_hot. The fit therefore takes in some points below the 150 mV foot of the
+range-0 window and none above 462 mV, so the upper part of the window up to
 600 mV is not swept and the figures hold only for the part that is. That
 upper part stands in `signoff/pending`.
 
 The drawn blocks have their own configurations: `signoff/input_stage.toml`
-(phase margin of the extracted input stage: 61.5, 65.1 and 58.6 degrees
+(phase margin of the extracted input stage: 62.1, 65.6 and 59.2 degrees
 worst at tt, ss_cold and ff_hot) and `signoff/splitter.toml` (charge to
 range 3 against range 0 from the extracted array, within -2.0 and +2.0% at
 three sigma of 30 samples at tt). The layouts are described in
 `doc/input-stage-layout.rst` and `doc/splitter-layout.rst`.
 
 The channel bench at tt reads, window by window (mantissa drop below reset,
-nominal in brackets): empty 156 and 157 mV (150), 0.5 pC 341 mV (384),
-1.3 pC on range 1 175 mV (190), 2.5 pC on range 1 289 mV (330), 12 pC on
-range 2 310 mV (361), 45 pC on range 3 302 mV (332), 77 pC on range 3
-516 mV (566), then empty 307, 167 and 161 mV (150). The 1.3 pC window takes
-range 0's held node 37 mV past vthr, short of the overflow detector's trip
+nominal in brackets): empty 158, 157, 157 and 158 mV (150), 0.5 pC 340 mV
+(384), 1.3 pC on range 1 175 mV (190), 2.5 pC on range 1 289 mV (330),
+12 pC on range 2 309 mV (361), 45 pC on range 3 302 mV (332), 77 pC on
+range 3 516 mV (566), then empty 308, 164 and 159 mV (150). The 1.3 pC
+window takes range 0's held node 36 mV past vthr, short of the overflow detector's trip
 at 75 mV, so the comparator alone moves it to range 1. The nominal values
 take a 1 pF held node, so a charged window reads about 8 to 14% low at tt
 and 21 to 23% low at ss_cold, where the 1.3 pC window stays on range 0,
-29 mV short of vthr. The
+30 mV short of vthr. The
 model, the controller's own bench and its flow are not built yet, so their
 rows are not measured.
 
-Each held node measures 1.295 to 1.298 pF at tt, 1.441 to 1.444 pF at
+Each held node measures 1.295 to 1.298 pF at tt, 1.441 to 1.443 pF at
 ss_cold and 1.156 to 1.157 pF at ff_hot in the gain bench, from a charge
 balance (known charge in, held drop out): the 1 pF cap_mim_m3_1 at its
 corner plus the drains of its cascode slices, injection cascodes, reset
