@@ -218,7 +218,7 @@ test window-10 {script fails when a charged window comes before the leading empt
     run_script windows "0 0 0.150\n0.5 0 0.386\n0 0 0.150\n0 0 0.150\n" 4
 } -match glob -result {1 *first 4 windows must be empty*}
 
-test window-11 {script fails when fewer windows are read than must lead} -body {
+test window-11 {script fails when fewer windows are read than must open the file} -body {
     run_script windows "0 0 0.150\n0 0 0.150\n" 4
 } -match glob -result {1 *fewer than the 4 empty*}
 

@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l28 lab=gk}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l29 lab=gate_off}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l30 lab=gp}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l31 lab=vss}
-T {with Mpgp, gives the park gate gp only while gated off} 840 305 0 0 0.2 0.2 {}
+T {with Mpgp, gives the park gate gp only while gated off; 16 um, small against Rpk, so gk stays on Cpk} 840 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=Mpgp L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l204 lab=gk}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l205 lab=gate_on}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1820 230 0 1 {name=l200 lab=gk}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l201 lab=gate_on}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l203 lab=vss}
-T {turns the park off while gated on, so it adds no current to the anode then; its drain stays on vdd and keeps no charge to give up at the reconnect} 1740 305 0 0 0.2 0.2 {}
+T {turns the park off while gated on, so it adds no current to the anode then; 4 um empties the park gate within 2 ns of gate_on rising (scratch run at tt)} 1740 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=Mpss L=0.15 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l32 lab=anode}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l33 lab=gate_off}
