@@ -7,7 +7,8 @@ The channel bench read its first window at 1400 ns, four periods after
 ``cal_done`` rose. Read from the first clock fall with ``cal_done`` high,
 the first windows, all empty, gave these held-node pedestals (mV below
 reset, ``signoff sim signoff/homrex.toml channel`` at each corner, on
-7e1c4f0):
+7e1c4f0, with the input stage and splitter extracted and every other block
+from its schematic):
 
 .. list-table::
    :header-rows: 1
@@ -74,19 +75,23 @@ rests 0.9 mV from ``in`` at tt, 23.6 mV below it at ss_cold and 21.8 mV
 above at ff_hot (``input_recovery``, ``park_offset_mv``). With the pass
 gate's nfet alone the 77 pC calibration pulse took the anode 207 mV below
 ``in`` at ss_cold, so the pass has a pfet as well (196 mV; 145 mV before
-this change, from a rest 20.4 mV above ``in``).
+this change, from a rest 20.4 mV above ``in``). The first layout of the
+stronger sink, Rps at W = 4 and L = 0.5, failed Magic's P+ poly.1a rule
+(resistor width under 0.35 um); Rps is W = 5, L = 1.
 
 In the scratch bench, with a rest sink of nearly the final size (Rps W = 4,
 L = 0.5) and the nfet pass alone, the first window after the reconnect
 read, at the mantissa, 10 mV above the later ones at tt, 14 mV at ss_cold
 and 5 mV at ff_hot, and the second within 1.6 mV. The controller therefore
 leaves ``cal_done`` low for the reconnect window and two windows after it.
-With one, the channel bench's first marked window read 155.9 mV at tt,
-past the pedestal's 155 mV, against 154.1 to 154.5 mV after it.
+With one (and the nfet pass alone), the channel bench's first marked window
+read 155.9 mV at tt, past the pedestal's 155 mV, against 154.1 to 154.5 mV
+after it.
 Calibration takes 37 periods.
 
-On be25f21 the first four windows read with ``cal_done`` high give 154.4,
-154.3, 154.3 and 154.4 mV at tt, 139.9 to 139.5 mV at ss_cold and 143.7 to
+On be25f21 (the same bench, extracted input stage and splitter) the first
+four windows read with ``cal_done`` high give 154.4, 154.3, 154.3 and
+154.4 mV at tt, 139.5 to 139.9 mV at ss_cold and 143.7 to
 144.1 mV at ff_hot, the same as the windows after them. At ss_cold and
 ff_hot the search still ends at the top code, so the pedestal row stays
 open there (the note on the calibration landing high).
