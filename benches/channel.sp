@@ -5,7 +5,8 @@
 .include $ROOT/spice/homrex_channel.spice
 
 * window n starts at the clock rise tw(n) = tfirst + n * 25 ns, the first
-* rising edge after calibration is done; pulses start 5 ns into the window
+* rising edge after calibration is done; each pulse rises from 5.5 ns into
+* its window and is over at 17.5 ns (2 ns edges, 8 ns flat)
 .param tperiod = 25n
 .param tfirst = 1400n
 .param tcal = 650n

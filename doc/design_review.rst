@@ -6,7 +6,8 @@ drawn, looking for cases that break it at the worst corner with real loads.
 Each serious finding below changed the plan and has a bench or run that shows
 the fix working. The minor ones are recorded with the reason for the choice
 made. A second reading of the plan later added cases R17 to R22, and a
-review of the channel as first built, with simulation, added R23 to R33.
+review of the channel as first built, with simulation, added R23 to R33,
+and later runs R34 to R36. R36 is not mended.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +307,13 @@ review of the channel as first built, with simulation, added R23 to R33.
      - Park off at its gate while gated on, rest sink matched, two settle
        windows.
      - ``channel``
+   * - R36
+     - serious
+     - A 77 pC pulse that ends earlier in its window than the channel
+       bench's leaves the next empty window reading low; it fails at tt and
+       ff_hot.
+     - Not mended; the function rows stay pending.
+     - ``channel`` (one pulse timing)
 
 
 Where a covering run still misses

@@ -40,10 +40,13 @@ read from the reconnect"). The channel bench reads every window from the
 first clock fall with `cal_done` high. At tt the four empty windows before
 the first charge read 154.3 to 154.4 mV at the held node, within the
 pedestal's limits; at ss_cold they read 139.5 to 139.9 mV and at ff_hot
-143.7 to 144.1 mV, where the search ends at its top code. The first empty
-window after 77 pC reads high at tt and ss_cold, and at ss_cold every
-charged window reads about 22% low on its 1.44 pF held node, so the
-function rows are not met there; at ff_hot every window is within them.
+143.7 to 144.1 mV, where the search ends at its top code. With the channel
+bench's pulses, 5.5 to 17.5 ns into their windows, the first empty window
+after 77 pC reads high at tt and ss_cold, and at ff_hot every window is
+within the function rows. A 77 pC pulse that ends earlier in its window
+leaves the next empty window reading low instead, and that window fails at
+ff_hot and tt; no bench here runs that timing. At ss_cold every charged window reads about 22% low on its
+1.44 pF held node, so the function rows are not met there.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
